@@ -1,0 +1,19 @@
+* aon_vco under test, shared by the clock benches
+.include ../circuit/vco_ring.spice
+.include ../circuit/aon_vco.spice
+
+VDD vdd 0 pwl(0 0 {ramp_start} 0 {ramp_start+ramp_time} {supply})
+VEN en_source 0 pwl(0 0 {en_time} 0 {en_time+en_rise} {supply})
+REN en_source en 1k
+VRANGE range_source 0 {range_level}
+RRANGE range_source range 1k
+VCTRL vctrl_source 0 pwl(0 {control} {sweep_start} {control} {sweep_stop} {control_end})
+RCTRL vctrl_source vctrl 10k
+
+* reference current from its own supply, so it is not part of I(VDD)
+VBENCH bench 0 {supply}
+IREF bench iref 100n
+RIREF bench iref 1g
+
+XDUT vdd 0 iref vctrl en range clk aon_vco
+CLOAD clk 0 20f

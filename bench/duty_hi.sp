@@ -1,0 +1,17 @@
+* aon_vco duty cycle at each end of the span, high range
+.param supply={vdd} en_time=0.5u en_rise=1n ramp_start=0 ramp_time=1n range_level={vdd} control=0.2 control_end={control} sweep_start=1 sweep_stop=2
+.include dut.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk)
+foreach level 0.2 1.0
+  alterparam control=$level
+  reset
+  tran 0.1n 4u 0 0.5n
+  wrdata duty_$level.txt v(clk)
+end
+.endc
+.end

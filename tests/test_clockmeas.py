@@ -1,0 +1,191 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from tools import clockmeas
+from tools.clockmeas import MeasureError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def square(frequency, duty, stop, step=None, delay=0.0, low=0.0, high=1.8):
+    step = step or 1 / frequency / 400
+    time = np.arange(0, stop, step)
+    phase = ((time - delay) * frequency) % 1
+    value = np.where((time >= delay) & (phase < duty), high, low)
+    return time, value
+
+
+
+
+# reading
+
+def test_reads_committed_square_wave():
+    wave = clockmeas.load(CASES / "square_10mhz_40pct.txt")
+    rate = clockmeas.frequency(wave["time"], wave["v(clk)"], 0.9, 0.2e-6, 2e-6)
+    assert rate == pytest.approx(10e6, rel=1e-3)
+    assert clockmeas.duty(wave["time"], wave["v(clk)"], 0.9, 0.2e-6, 2e-6) == pytest.approx(0.40, abs=0.005)
+
+
+@pytest.mark.parametrize("name", ["empty.txt", "garbled.txt", "short_row.txt", "no_header.txt", "missing.txt"])
+def test_bad_files_fail(name):
+    with pytest.raises(MeasureError):
+        clockmeas.load(CASES / name)
+
+
+# frequency and duty
+
+def test_frequency_known_and_not_doubled():
+    time, value = square(12.5e6, 0.5, 3e-6)
+    rate = clockmeas.frequency(time, value, 0.9, 0.5e-6, 3e-6)
+    assert rate == pytest.approx(12.5e6, rel=2e-3)
+
+
+def test_duty_tells_high_from_low():
+    time, value = square(1e6, 0.3, 20e-6)
+    assert clockmeas.duty(time, value, 0.9, 2e-6, 20e-6) == pytest.approx(0.30, abs=0.003)
+    assert clockmeas.duty(time, 1.8 - value, 0.9, 2e-6, 20e-6) == pytest.approx(0.70, abs=0.003)
+
+
+def test_too_few_edges_fail():
+    time, value = square(1e6, 0.5, 2.5e-6)
+    with pytest.raises(MeasureError):
+        clockmeas.frequency(time, value, 0.9, 0, 2.5e-6, least=5)
+
+
+def test_flat_signal_fails():
+    time = np.linspace(0, 1e-6, 1000)
+    with pytest.raises(MeasureError):
+        clockmeas.frequency(time, np.full_like(time, 0.9), 0.9, 0, 1e-6)
+
+
+def test_swing_of_partial_swing_clock():
+    time, value = square(10e6, 0.5, 2e-6, low=0.3, high=1.5)
+    assert clockmeas.swing(time, value, 0.9, 0.2e-6, 2e-6) == pytest.approx(1.2, abs=1e-6)
+
+
+def test_average_current():
+    time = np.linspace(0, 1e-6, 1001)
+    current = np.where(time < 0.5e-6, 1e-6, 3e-6)
+    assert clockmeas.average(time, current, 0, 1e-6) == pytest.approx(2e-6, rel=1e-2)
+
+
+# start-up
+
+def test_startup_time_known():
+    time, value = square(10e6, 0.5, 6e-6, delay=1.3e-6)
+    assert clockmeas.startup(time, value, 1.8, 0.5e-6) == pytest.approx(0.8e-6, abs=2e-9)
+
+
+def test_startup_ignores_small_swing_edges():
+    time, value = square(10e6, 0.5, 6e-6, delay=0.6e-6)
+    small = (time < 2e-6)
+    value = np.where(small, 0.7 + (value > 0.9) * 0.4, value)
+    assert clockmeas.startup(time, value, 1.8, 0.5e-6) == pytest.approx(1.5e-6, abs=0.11e-6)
+
+
+def test_startup_skips_an_early_burst():
+    time, value = square(10e6, 0.5, 8e-6, delay=0.6e-6)
+    value = np.where((time > 1.0e-6) & (time < 2.0e-6), 0.0, value)
+    assert clockmeas.startup(time, value, 1.8, 0.5e-6) == pytest.approx(1.5e-6, abs=0.11e-6)
+
+
+def test_startup_fails_when_clock_stops():
+    time, value = square(10e6, 0.5, 8e-6, delay=0.6e-6)
+    value = np.where(time > 6e-6, 0.0, value)
+    with pytest.raises(MeasureError):
+        clockmeas.startup(time, value, 1.8, 0.5e-6)
+
+
+# gaps and worst-of picks
+
+def test_gap_fails_and_steady_clock_passes():
+    time, value = square(10e6, 0.5, 4e-6)
+    clockmeas.check_gaps(time, value, 0.9, 0.5e-6, 4e-6, 0.15e-6)
+    value = np.where((time > 2e-6) & (time < 2.5e-6), 0.0, value)
+    with pytest.raises(MeasureError):
+        clockmeas.check_gaps(time, value, 0.9, 0.5e-6, 4e-6, 0.15e-6)
+
+
+@pytest.mark.parametrize("values, expected", [([47.0, 52.0], 47.0), ([52.0, 47.0], 47.0),
+                                               ([53.0, 48.0], 53.0), ([48.0, 53.0], 53.0)])
+def test_farthest_from_fifty_in_both_orders(values, expected):
+    assert clockmeas.farthest(values, 50) == expected
+
+
+def test_farthest_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        clockmeas.farthest([], 50)
+
+
+# benches
+
+def save(folder, name, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[key] for key in names])
+    body = "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows)
+    (folder / name).write_text(" ".join(names) + "\n" + body + "\n")
+
+
+def test_supply_shift_from_three_files(tmp_path):
+    for level, rate in (("1.62", 9.8e6), ("1.8", 10e6), ("1.98", 10.3e6)):
+        time, value = square(rate, 0.5, 4e-6, high=float(level))
+        save(tmp_path, f"supply_{level}.txt", {"time": time, "v(clk)": value})
+    assert clockmeas.bench_supply(tmp_path, 1.5e-6)["shift_pct"] == pytest.approx(5.0, abs=0.1)
+
+
+def test_current_takes_worst_of_three(tmp_path):
+    for band, scale in (("hi", 1), ("lo", 10)):
+        for control, amps in (("0.2", 1e-6), ("0.6", 2.5e-6), ("1.0", 2e-6)):
+            time, value = square(10e6 / scale, 0.5, 4e-6 * scale)
+            save(tmp_path, f"current_{band}_{control}.txt",
+                 {"time": time, "v(clk)": value, "i(vdd)": np.full_like(time, -amps / scale)})
+    result = clockmeas.bench_current(tmp_path, {"hi": 1.5e-6, "lo": 15e-6}, 1.8)
+    assert result["hi_ua"] == pytest.approx(2.5, rel=1e-3)
+    assert result["lo_ua"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_duty_bench_picks_worse_end(tmp_path):
+    for control, share in (("0.2", 0.53), ("1.0", 0.46)):
+        time, value = square(10e6, share, 4e-6)
+        save(tmp_path, f"duty_{control}.txt", {"time": time, "v(clk)": value})
+    assert clockmeas.bench_duty(tmp_path, 1.5e-6, 1.8)["pct"] == pytest.approx(46.0, abs=0.3)
+
+
+def test_missing_bench_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        clockmeas.bench_supply(tmp_path, 1.5e-6)
+
+
+def test_command_line_fails_without_waveforms(tmp_path):
+    assert clockmeas.main(["main", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+# restorer start-up
+
+def test_started_inside_and_outside_three_periods():
+    time, value = square(10e6, 0.5, 3e-6, delay=1.05e-6)
+    assert clockmeas.started(time, value, 1.8, 1e-6, 1.3e-6) == 1
+    time, value = square(10e6, 0.5, 3e-6, delay=1.35e-6)
+    assert clockmeas.started(time, value, 1.8, 1e-6, 1.3e-6) == 0
+
+
+def test_started_needs_full_swing():
+    time, value = square(10e6, 0.5, 3e-6, delay=1.05e-6, low=0.4, high=1.5)
+    assert clockmeas.started(time, value, 1.8, 1e-6, 1.3e-6) == 0
+
+
+def test_restorer_bench_current(tmp_path):
+    time, value = square(10e6, 0.5, 3e-6, delay=1.05e-6)
+    save(tmp_path, "restorer.txt", {"time": time, "v(ckp)": value, "i(vrestorer)": np.full_like(time, -0.25e-6)})
+    result = clockmeas.bench_restorer(tmp_path, 1e-6, 1e-7, 1.8)
+    assert result["started"] == 1
+    assert result["current_ua"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_restorer_bench_needs_current_column(tmp_path):
+    time, value = square(10e6, 0.5, 3e-6, delay=1.05e-6)
+    save(tmp_path, "restorer.txt", {"time": time, "v(ckp)": value})
+    with pytest.raises(MeasureError):
+        clockmeas.bench_restorer(tmp_path, 1e-6, 1e-7, 1.8)

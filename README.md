@@ -1,0 +1,85 @@
+# aon_vco
+
+aon_vco is an always-on clock for the sleep domain of an inference accelerator, in SKY130. It
+keeps the wake timer and the power sequencer running while the main PLL is off. It is a two-stage
+differential ring VCO with two ranges, 0.8 to 1.25 MHz and 8 to 12.5 MHz, for 1.62 to 1.98 V and
+0 to 70 °C, and it draws under 3 µA on the high range.
+
+Each delay cell is an lvt NMOS pair loaded by PMOS diodes in parallel with a cross-coupled PMOS
+pair, which gives the cell its local positive feedback. The pair is two units of the diode's size,
+so the cell latches in every model bin, and every device runs in weak inversion, sized by
+inversion coefficient. VCTRL steers a bounded control current into each cell's tail through
+three lvt pairs whose switching points are spread around one reference, so the cell current, and
+with it the strength of the cross-coupled pair, follows VCTRL over the span. A cascoded mirror
+takes the 100 nA reference and scales every current by ten with RANGE. Two level restorers bring
+the ring swing to full rail, and a starved buffer with a cross-coupled keeper drives CLK.
+
+```
+             RANGE  EN
+               |    |
+IREF ---> bias_mirror ---fixed and control legs, VREF, VCAS, restorer legs, buffer starve---+
+                                                                                            |
+VCTRL ---> delay_cell A ---AP, AN---> delay_cell B ---BP, BN---+---> level_restorer (BP/BN) --CKP--+
+               ^                                               |                                   |
+               +-------------- BN, BP (crossed) ---------------+---> level_restorer (BN/BP) --CKN--+
+                                                                                                   v
+                                                           output_buffer (keeper, chain) ---> CLK
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| IREF | input | 100 nA sunk through the mirror's input to VSS |
+| VCTRL | input | 0.2 to 1.0 V, gate input only |
+| EN | input | static, active high; low presets the ring, parks the restorers and holds CLK low |
+| RANGE | input | static; 0 selects 0.8 to 1.25 MHz, 1 selects 8 to 12.5 MHz; change it only while EN is low |
+| CLK | output | rail to rail into 20 fF |
+
+## Blocks
+
+| block | file | ports | drawn |
+|---|---|---|---|
+| bias_mirror | circuit/bias_mirror.spice, typed out by circuit/bias_mirror.py | VDD VSS IREF EN RANGE ENB VREF VCAS TAILA CTLA1 CTLA2 CTLA3 TAILB CTLB1 CTLB2 CTLB3 RA RB SA SB BS | not yet |
+| delay_cell | circuit/delay_cell.spice | VDD VSS INP INN OUTP OUTN VCTRL VREF VCAS TAIL CTL1 CTL2 CTL3 PRE | not yet |
+| vco_ring | circuit/vco_ring.spice | VDD VSS VCTRL VREF VCAS TAILA CTLA1 CTLA2 CTLA3 TAILB CTLB1 CTLB2 CTLB3 EN BP BN | parent |
+| level_restorer | circuit/level_restorer.spice | VDD VSS INP INN ILIM RESET PD PU OUT | no |
+| output_buffer | circuit/output_buffer.spice | VDD VSS CKP CKN BS EN CLK | no |
+| aon_vco | circuit/aon_vco.spice | VDD VSS IREF VCTRL EN RANGE CLK | parent |
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, and the project needs it installed (it comes with the
+machine and is not fetched). It runs every bench at the corners of the locked specification and
+holds each figure to its limit. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test`
+prints at the end.
+
+## Use
+
+Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, the sky130A
+kit under `PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`):
+
+| command | what it does |
+|---|---|
+| `make sim` | runs the whole IP at typical and prints its frequency and swing on both ranges (bench main) and its supply current (bench current) |
+| `make test` | checks that the generated netlist matches its script, runs the unit tests of tools/, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+
+`.ci/run` installs what it can, checks the rest, and calls `make test`.
+
+## Repository
+
+| path | contents |
+|---|---|
+| circuit/ | one subcircuit a file |
+| bench/ | ngspice decks, one a bench, and dut.inc, the IP as the benches load it |
+| tools/ | clockmeas.py, which measures the waveforms that the benches write |
+| tests/ | unit tests of the measurements, with their input cases in tests/cases/ |
+| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| doc/ | design review, design notes |
