@@ -11,7 +11,7 @@ foreach level 0.2 0.6 1.0
   alterparam control=$level
   reset
   tran 0.1n 4u 0 0.5n
-  wrdata current_hi_$level.txt v(clk) i(vdd)
+  wrdata current_hi_{$level}.txt v(clk) i(vdd)
 end
 alterparam range_level=0
 alterparam en_time=5u
@@ -19,7 +19,7 @@ foreach level 0.2 0.6 1.0
   alterparam control=$level
   reset
   tran 1n 40u 0 5n
-  wrdata current_lo_$level.txt v(clk) i(vdd)
+  wrdata current_lo_{$level}.txt v(clk) i(vdd)
 end
 .endc
 .end

@@ -11,7 +11,7 @@ foreach level 0.2 1.0
   alterparam control=$level
   reset
   tran 0.1n 4u 0 0.5n
-  wrdata duty_$level.txt v(clk)
+  wrdata duty_{$level}.txt v(clk)
 end
 .endc
 .end

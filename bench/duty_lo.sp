@@ -11,7 +11,7 @@ foreach level 0.2 1.0
   alterparam control=$level
   reset
   tran 1.0n 40u 0 5.0n
-  wrdata duty_$level.txt v(clk)
+  wrdata duty_{$level}.txt v(clk)
 end
 .endc
 .end

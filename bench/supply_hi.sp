@@ -11,7 +11,7 @@ foreach level 1.62 1.8 1.98
   alterparam supply=$level
   reset
   tran 0.1n 4u 0 0.5n
-  wrdata supply_$level.txt v(clk)
+  wrdata supply_{$level}.txt v(clk)
 end
 .endc
 .end

@@ -11,7 +11,7 @@ foreach level 1.62 1.8 1.98
   alterparam supply=$level
   reset
   tran 1.0n 40u 0 5.0n
-  wrdata supply_$level.txt v(clk)
+  wrdata supply_{$level}.txt v(clk)
 end
 .endc
 .end

@@ -6,7 +6,7 @@ import pathlib
 LEGS = [
     ("fixed A", "TAILA", 3), ("control A1", "CTLA1", 4), ("control A2", "CTLA2", 4), ("control A3", "CTLA3", 4),
     ("fixed B", "TAILB", 3), ("control B1", "CTLB1", 4), ("control B2", "CTLB2", 4), ("control B3", "CTLB3", 4),
-    ("restorer A", "RA", 6), ("restorer B", "RB", 6), ("restorer reset A", "SA", 1), ("restorer reset B", "SB", 1),
+    ("restorer A", "RA", 12), ("restorer B", "RB", 12), ("restorer reset A", "SA", 3), ("restorer reset B", "SB", 3),
     ("buffer starve", "BS", 2),
 ]
 PORTS = "VDD VSS IREF EN RANGE ENB VREF VCAS " + " ".join(port for _, port, _ in LEGS)
