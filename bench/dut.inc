@@ -2,7 +2,9 @@
 .include ../circuit/vco_ring.spice
 .include ../circuit/aon_vco.spice
 
-VDD vdd 0 pwl(0 0 {ramp_start} 0 {ramp_start+ramp_time} {supply})
+* supply_start = supply: the run starts from the DC operating point with EN low, so the mirror is
+* settled and only enable is exercised; supply_start = 0: power-up ramp from ramp_start.
+VDD vdd 0 pwl(0 {supply_start} {ramp_start} {supply_start} {ramp_start+ramp_time} {supply})
 VEN en_source 0 pwl(0 0 {en_time} 0 {en_time+en_rise} {supply})
 REN en_source en 1k
 VRANGE range_source 0 {range_level}

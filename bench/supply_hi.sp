@@ -1,5 +1,5 @@
 * aon_vco frequency at VCTRL 0.6 V over VDD 1.62, 1.8 and 1.98 V, high range
-.param supply={vdd} en_time=0.5u en_rise=1n ramp_start=0 ramp_time=1n range_level={supply} control=0.6 control_end={control} sweep_start=1 sweep_stop=2
+.param supply={vdd} supply_start={supply} en_time=0.2u en_rise=1n ramp_start=0 ramp_time=1n range_level={supply} control=0.6 control_end={control} sweep_start=1 sweep_stop=2
 .include dut.inc
 
 .control
@@ -10,7 +10,7 @@ save v(clk)
 foreach level 1.62 1.8 1.98
   alterparam supply=$level
   reset
-  tran 0.1n 4u 0 0.5n
+  tran 0.1n 2u 0 0.5n
   wrdata supply_{$level}.txt v(clk)
 end
 .endc

@@ -270,18 +270,18 @@ def main(argv=None):
     folder, vdd = options.folder, options.vdd
     try:
         if options.bench.startswith("tune"):
-            result = bench_tune(folder, 1.5e-6 * scale, 3e-6 * scale, 10e-6 * scale, vdd)
+            result = bench_tune(folder, 1.0e-6 * scale, 2.5e-6 * scale, 7.5e-6 * scale, vdd)
         elif options.bench == "current":
-            result = bench_current(folder, {"hi": 1.5e-6, "lo": 15e-6}, vdd)
+            result = bench_current(folder, {"hi": 0.8e-6, "lo": 8e-6}, vdd)
         elif options.bench.startswith("startup"):
-            origins = {"low": 0.5e-6 * scale, "high": 0.5e-6 * scale, "power": 1.45e-6 * scale}
+            origins = {"low": 0.2e-6 * scale, "high": 0.2e-6 * scale, "power": 1.45e-6 * scale}
             result = bench_startup(folder, 1e-7 * scale, origins, vdd)
         elif options.bench.startswith("supply"):
-            result = bench_supply(folder, 1.5e-6 * scale)
+            result = bench_supply(folder, 0.8e-6 * scale)
         elif options.bench.startswith("duty"):
-            result = bench_duty(folder, 1.5e-6 * scale, vdd)
+            result = bench_duty(folder, 0.8e-6 * scale, vdd)
         elif options.bench == "main":
-            result = bench_main(folder, {"hi": 1.5e-6, "lo": 15e-6}, vdd)
+            result = bench_main(folder, {"hi": 0.8e-6, "lo": 8e-6}, vdd)
         else:
             result = bench_restorer(folder, 1e-6, 1e-7, vdd)
     except MeasureError as error:

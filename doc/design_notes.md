@@ -38,6 +38,30 @@ swings of 0.45 to 0.6 V at tt, slow and fast with the ring still a 2:1 latch.
 once VCTRL passed about 0.75 V, so the frequency would fall back there. Fix: VCAS stands two lvt
 diodes above VREF (about 1.45 V at tt) and the cascode is an lvt device.
 
+**The ring changes regime with temperature and supply.** Whole-IP runs at tt, high range,
+VCTRL 0.6 V (debug decks built like the main bench, saving the ring nodes): at 27 °C the ring
+ran at 11.8 MHz with BP between 1.14 and 1.35 V (0.21 V of swing); at 70 °C it ran at 7.0 MHz
+with BP between 1.22 and 1.60 V. At 70 °C each cell latches fully and its high node climbs
+towards VDD before the next stage flips it; at 27 °C the nodes turn round before the latch
+completes. The frequency therefore jumps between two regimes: the supply bench at tt printed
+9.4, 11.4 and 7.7 MHz at 0 °C and 12.1, 7.0 and 6.8 MHz at 70 °C for 1.62, 1.8 and 1.98 V
+(supply_hi, `signoff sim ... --corner tt`), and tune_hi_max fell to 10.25 MHz at 70 °C. Cause:
+nothing bounds the high level except the time left in the half period, so the period depends on
+how far the latch gets. Open: supply_hi, supply_lo and the tuning rows at 70 °C stay in
+signoff/pending. The next step is a clamp that carries the pair's whole current (for example
+diode-connected lvt devices across the outputs), so that the swing, and with it the period, is
+set by the clamp at every temperature and supply.
+
+**The control cascode sits in triode.** The cell operating point at tt (`make cell-op`, below)
+has the cascode XNCAS at VDS = 9 mV: the pair's common source settles at 0.67 V and the cascode's
+source only 10 mV lower, so the cascode shields nothing and the control pairs' drains follow the
+tail. The control pairs themselves keep 0.49 V across them. Open, with R9 in the design review.
+
+**Stage B carries 9.4 fF, not 5 fF.** The node capacitance of BP at the balanced point, from the
+imaginary part of its admittance at 100 MHz (`make cell-op`, tt), is 9.4 fF against the plan's
+5 fF. The frequency at tt is still inside the band; the budget is open for the layout, where
+wiring adds to it.
+
 ## Restorer
 
 **The self-biased amplifier of the plan has no headroom here.** The ring outputs sit between
@@ -58,12 +82,56 @@ RESET leg once OUT is high.
 was an ideal source, which dragged the node to -0.5 V while the reset device was off. Fix:
 exploration benches use an NMOS mirror leg there, as the product does.
 
+**Short PMOS mirrors copied three times the current.** In the first restorer the PMOS diodes
+and their copies were W = 1, L = 0.15 um. In an operating point at tt with 60 nA on ILIM
+(restorer alone, ideal sinks) the copy into the pull-down mirror carried 201 nA, because it saw
+1.17 V across it where its diode saw 0.51 V. After each fall the pull-down therefore lingered at
+several times the reset current, and in the restorer_start bench CKP swung only between 0.3 and
+1.6 V: restorer_start printed 0 at tt. Fix: the PMOS diodes, pull-ups and copy are L = 0.18 um
+(105 nA for 60 nA, same run).
+
+**Long PMOS diodes left the pair no headroom.** Diode voltage at 60 nA, W = 1 um, tt
+(operating points of a diode and a copy at 0.6 V): 0.51 V at L = 0.15 um, 0.60 V at 0.18 um,
+0.69 V at 0.25 um, 0.78 V at 0.35 um and 0.83 V at 0.5 um, with W barely mattering. With
+L = 0.5 um the pair's drains sat at 0.97 V, below its common source at 1.05 V, and neither
+output moved. Fix: L = 0.18 um, which leaves the drains 0.15 V above the source.
+
+**At 60 nA the restorer could not reach the rails in a 50 ns half period.** Two pull-up units at
+60 nA give about 0.2 uA into about 4 fF, so CKP rose 1.3 V in 25 ns and turned round short of
+90% of VDD. Fix: ILIM is 12 units (120 nA on the high range) and the reset leg 3 units (30 nA).
+In the restorer_start bench at tt CKP now reaches 1.80 V and 0.01 V within one input period of
+release, and restorer_start prints 1. The pull-down mirror was also shortened to L = 0.15 um to
+take charge off the node that the reset leg drains.
+
+**The restorer pair moved to standard nfet_01v8.** With the ring low level near VDD - 0.5 V the
+lvt pair put its common source near 1.16 V, 0.1 V closer to the PMOS diodes than the standard
+device (1.05 V) in the same bench at tt. The change made no other difference in that run.
+
 ## Bias mirror
 
 **A mirror gate of several picofarads starts too slowly.** The first mirror used 10 um^2 units,
 about 170 of them on one gate line, which IREF alone needs tens of microseconds to charge from
 power-up, far beyond the 20-period start-up budget. Every whole-IP bench that starts from
 power-up then ran on starved legs (the first run of the main bench printed 49 MHz at tt).
+
+**A very long reference device stopped the slow-corner run.** A W = 0.42, L = 20 um diode in
+the reference stack ended the ngspice run at ss, and the VCAS line it set came up slowly and too
+high there. Fix: the stack is two shorter diodes (W = 0.5 um, L = 4 and 8 um) on a 30 nA branch,
+with VREF near 0.58 V and VCAS near 1.26 V at tt (cell-op run). VREF and VCAS at the slow and
+fast corners are not yet recorded.
+
+**The gate line of the mirror was the start-up bottleneck.** About 0.3 pF of gate on the IREF
+line settles in about 1.5 us on the high range; this is why the units are small (W = 1, L = 0.7
+under a W = 0.5, L = 0.5 lvt cascode) and why the low-range input units sit on a separately
+switched gate line.
+
+## Output buffer
+
+**A starved inverter chain with a keeper gave 40% duty.** Its stacked devices switched late on
+one edge. Fix: a sense pair whose lvt inputs trip near 0.5 V on each restorer output, pulse
+stages and a set-reset latch that drives CLK. On an earlier ring it gave 50.1 to 51.1% duty and
+drew 1.22 uA at 20.7 MHz at tt. Open: with the narrower CKP and CKN swing of the low range at
+ss, the buffer did not toggle at VCTRL 1.0 V in one exploration run.
 
 ## Measurement
 
@@ -72,3 +140,7 @@ counted edges inconsistently and gave frequencies off by a factor of two, and de
 over settings with `alter` started each run from the previous run's end state. Fix: the benches
 write waveforms and tools/clockmeas.py measures whole periods; decks that loop use `alterparam`
 and `reset`.
+
+**An ngspice variable followed by a dot is read as one name.** `wrdata current_hi_$level.txt`
+was read as the variable `level.txt`, so the first runs of the current, supply and duty benches
+wrote nothing and their rows were not measured. Fix: `{$level}`.
