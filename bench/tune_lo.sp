@@ -1,5 +1,5 @@
 * aon_vco tuning, low range: VCTRL held at 0.2 V, ramped to 1.0 V, held; the run starts from the operating point with EN low
-.param supply={vdd} supply_start={supply} en_time=2u en_rise=1n ramp_start=0 ramp_time=1n range_level=0 control=0.2 control_end=1.0 sweep_start=25u sweep_stop=65u
+.param supply={vdd} supply_start={supply} en_time=2u en_rise=1n ramp_start=0 ramp_time=1n range_level=0 control=0.2 control_end=1.0 sweep_start=27u sweep_stop=43u
 .include dut.inc
 
 .control
@@ -7,7 +7,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk)
-tran 1.0n 75u 0 5.0n
+tran 1.0n 50u 0 5.0n
 wrdata tune.txt v(clk)
 .endc
 .end

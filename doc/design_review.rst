@@ -1,8 +1,9 @@
 Design review of the aon_vco plan
 =================================
 
-The plan was reviewed twice before design work, by reading and hand calculation against the
-kit's model cards. The first review gave R1 to R13; a second reading gave S1 and S2. Each row
+The plan was reviewed twice, by reading and hand calculation against the kit's model cards.
+The first review gave R1 to R13; a second reading gave S1 and S2, which were then checked
+against the circuit as built. Each row
 names the failing case, how serious it is, what the design does about it, and the bench or run
 that covers it. Rows marked *open* are in ``signoff/pending`` or in the design notes.
 
@@ -19,11 +20,12 @@ that covers it. Rows marked *open* are in ``signoff/pending`` or in the design n
      - High range, fast end: a full diode-drop swing and a net pull-down of only (1 - k) I_T
        would need far more tail current than the plan allowed for 18 MHz.
      - serious
-     - Node capacitance kept near 3 to 5 fF (minimum restorer loads, estimated wiring). The
-       clamp by bleed sinks was dropped (S1) and the swing is budgeted as a full PMOS diode
-       drop of 0.4 to 0.6 V with L = 0.25 um loads. The tails were sized from loaded-ring runs
-       at tt, slow and fast.
-     - tune_hi, tune_lo, main; loaded-ring runs in the design notes
+     - The clamp by bleed sinks was dropped (S1) and the swing is budgeted up to a full PMOS
+       diode drop with L = 0.25 um loads; the tails were sized from loaded-ring runs. Measured
+       at tt (cell operating-point run): node capacitance of BP 9.4 fF, over the planned 5 fF;
+       swing 0.21 V; tail 93 nA at VCTRL 0.6 V. The swing is not set by anything but the time
+       in a half period, which makes the frequency move with supply and temperature (open).
+     - tune_hi, tune_lo, main, supply_*; ``make cell-op`` (design notes, operating points)
    * - R2
      - Every corner, VCTRL = 0.2 V: a control current gated directly by VCTRL is near zero, so
        the ring rests or the tuning sits in a 100 mV window.
@@ -41,22 +43,25 @@ that covers it. Rows marked *open* are in ``signoff/pending`` or in the design n
      - No series tail. Measured too: a tail-limited second pair stalled the ring. The pair is
        two units of the diode's size, so the pair-to-diode ratio is exactly 2 in every model
        bin; the cell current, and with it the pair's current, is what VCTRL sets.
-     - tune_hi, tune_lo; operating points in the design notes
+     - tune_hi, tune_lo; ``make cell-op`` at tt and slow
    * - R4
      - A weak inverter cannot be flipped by a 0.25 uA restorer, and a slow class-A edge moves
        the duty by several percent.
      - serious
-     - Push-pull restorer output (mirrored pull-up and pull-down, two diode units each). Each
-       restorer drives one starved inverter of the buffer. The 5% edge budget is not met at
-       the top of the high range (open).
+     - Push-pull restorer output (mirrored pull-up and pull-down, two units each, 120 nA cap
+       on the high range). Each restorer drives two minimum gates of the buffer's sense and
+       latch. At tt CKP reaches both rails within one 100 ns input period; the 5% edge budget
+       is not met at the top of the high range, and under mismatch the restorers cannot follow
+       the ring's skewed half periods at VCTRL 1.0 V (open).
      - duty_hi, duty_lo, main_swing
    * - R5
      - Slow corner: a self-biased loop of standard devices needs about 1.6 V and collapses at
        1.62 V.
      - serious
-     - The restorer is not a self-biased loop. It is an lvt pair on a range-switched ILIM leg,
-       so its current is the leg's at every corner; its start from zero current is still
-       tested.
+     - The restorer is not a self-biased loop. It is a standard-nfet pair on a range-switched
+       ILIM leg, so its current is the leg's at every corner; its start from zero current is
+       still tested. That the specification names a self-biased amplifier is a listed
+       deviation in ``signoff/pending``.
      - restorer_start at every corner
    * - R6
      - Low range: crowbar and inner-node charge were missing from the budget, and the restorer
@@ -83,8 +88,9 @@ that covers it. Rows marked *open* are in ``signoff/pending`` or in the design n
        breaks 5%.
      - moderate
      - The control pairs steer through an lvt cascode on VCAS, and the mirror legs are
-       self-cascoded.
-     - supply_hi, supply_lo
+       self-cascoded. Measured: the cascode sits in triode (VDS 9 mV at tt, 0.2 mV at slow)
+       because the pair's common source is above its source node, so it shields nothing (open).
+     - supply_hi, supply_lo; ``make cell-op``
    * - R10
      - Model at 0.6 V: coarse, linearly interpolated tables miss by 3.8%.
      - moderate
@@ -94,8 +100,9 @@ that covers it. Rows marked *open* are in ``signoff/pending`` or in the design n
    * - R11
      - Slow corner: loads at L >= 0.5 um leave the tail without headroom.
      - moderate
-     - Loads at L = 0.25 um.
-     - tune_* and startup_* at slow; operating points in the design notes
+     - Loads at L = 0.25 um. At slow the pair keeps 0.53 V and the control pairs 0.26 V
+       across them (cell operating-point run).
+     - tune_* and startup_* at slow; ``make cell-op``
    * - R12
      - Fast corner, top of the span: PMOS mirror mismatch moves the duty.
      - moderate
@@ -111,15 +118,18 @@ that covers it. Rows marked *open* are in ``signoff/pending`` or in the design n
        R times the tail against a small bleed, so the node rises to VDD and the swing is a full
        diode drop.
      - serious
-     - Held. The bleeds were dropped and the full swing was budgeted (R1). Swing, flipping and
-       tail current were measured on a loaded ring at three corners before the other blocks
-       were sized.
+     - Held for the plan; fixed. The bleeds were dropped and the full swing was budgeted
+       (R1). Swing, flipping and tail current were measured on a loaded ring before the other
+       blocks were sized, and are recorded for the finished cell by ``make cell-op``. The high
+       range draws 2.22 uA at tt, under 3 uA.
      - loaded-ring runs in the design notes; tune_*, current
    * - S2
      - Nothing makes the tuning and current benches use the extracted delay cell and mirror,
        so a schematic would pass where the layout misses.
      - serious
-     - Held. When a block is drawn its extracted netlist replaces the schematic in the models
-       configuration through its ``layout`` key, so every bench that instantiates it
-       simulates the extraction; the drawn blocks are open.
+     - Held for the plan; not built yet. No block is drawn. The rule stands in the pending
+       rows of the two layouts: when delay_cell and bias_mirror are drawn, their netlists
+       extracted in the same run replace the schematics in the configuration's cell list, so
+       that the tune, current and model benches simulate the extraction and fail if it is
+       missing.
      - delay_cell and bias_mirror layouts (pending)

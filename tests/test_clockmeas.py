@@ -146,6 +146,65 @@ def test_current_takes_worst_of_three(tmp_path):
     assert result["lo_ua"] == pytest.approx(0.25, rel=1e-3)
 
 
+def test_current_takes_worst_in_either_order(tmp_path):
+    for order in ((3e-6, 1e-6, 2e-6), (1e-6, 2e-6, 3e-6)):
+        for band, scale in (("hi", 1), ("lo", 10)):
+            for control, amps in zip(("0.2", "0.6", "1.0"), order):
+                time, value = square(10e6 / scale, 0.5, 4e-6 * scale)
+                save(tmp_path, f"current_{band}_{control}.txt",
+                     {"time": time, "v(clk)": value, "i(vdd)": np.full_like(time, -amps / scale)})
+        result = clockmeas.bench_current(tmp_path, {"hi": 1.5e-6, "lo": 15e-6}, 1.8)
+        assert result["hi_ua"] == pytest.approx(3.0, rel=1e-3)
+        assert result["lo_ua"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_current_leaves_out_the_start(tmp_path):
+    # 10 uA before the settling time, 1 uA after: only the second counts
+    for band, scale in (("hi", 1), ("lo", 10)):
+        for control in ("0.2", "0.6", "1.0"):
+            time, value = square(10e6 / scale, 0.5, 3e-6 * scale)
+            amps = np.where(time < 1e-6 * scale, 10e-6, 1e-6) / scale
+            save(tmp_path, f"current_{band}_{control}.txt", {"time": time, "v(clk)": value, "i(vdd)": -amps})
+    result = clockmeas.bench_current(tmp_path, {"hi": 1.2e-6, "lo": 12e-6}, 1.8)
+    assert result["hi_ua"] == pytest.approx(1.0, rel=1e-3)
+    assert result["lo_ua"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_current_needs_one_whole_period(tmp_path):
+    # a single rising edge after settling is no period to average over
+    for band, scale in (("hi", 1), ("lo", 10)):
+        for control in ("0.2", "0.6", "1.0"):
+            time, value = square(1e6 / scale, 0.5, 1.6e-6 * scale)
+            save(tmp_path, f"current_{band}_{control}.txt",
+                 {"time": time, "v(clk)": value, "i(vdd)": np.full_like(time, -1e-6)})
+    with pytest.raises(MeasureError):
+        clockmeas.bench_current(tmp_path, {"hi": 0.8e-6, "lo": 8e-6}, 1.8)
+
+
+def chirp(low, high, hold, top, stop, step=0.5e-9):
+    """A clock at low until hold, rising linearly in frequency to high at top, then held."""
+    time = np.arange(0, stop, step)
+    rate = np.interp(time, [0, hold, top, stop], [low, low, high, high])
+    phase = np.cumsum(rate) * step
+    return time, np.where(phase % 1 < 0.5, 1.8, 0.0)
+
+
+def test_tune_finds_both_ends(tmp_path):
+    time, value = chirp(3e6, 15e6, 2.2e-6, 4.2e-6, 5e-6)
+    save(tmp_path, "tune.txt", {"time": time, "v(clk)": value})
+    result = clockmeas.bench_tune(tmp_path, 0.7e-6, 2.2e-6, 4.2e-6, 5e-6, 1.8)
+    assert result["fmin_mhz"] == pytest.approx(3.0, rel=0.01)
+    assert result["fmax_mhz"] == pytest.approx(15.0, rel=0.02)
+
+
+def test_tune_fails_on_a_stall_in_the_ramp(tmp_path):
+    time, value = chirp(3e6, 15e6, 2.2e-6, 4.2e-6, 5e-6)
+    value = np.where((time > 3.0e-6) & (time < 3.8e-6), 0.0, value)
+    save(tmp_path, "tune.txt", {"time": time, "v(clk)": value})
+    with pytest.raises(MeasureError):
+        clockmeas.bench_tune(tmp_path, 0.7e-6, 2.2e-6, 4.2e-6, 5e-6, 1.8)
+
+
 def test_duty_bench_picks_worse_end(tmp_path):
     for control, share in (("0.2", 0.53), ("1.0", 0.46)):
         time, value = square(10e6, share, 4e-6)

@@ -171,12 +171,15 @@ def clock(folder, name):
     return columns
 
 
-def bench_tune(folder, settle, hold, stop, vdd):
+def bench_tune(folder, settle, hold, top, stop, vdd):
+    """Lowest and highest period frequency from settle to stop, with VCTRL held low over
+    [settle, hold] and high over [top, stop]; a gap longer than 1.5 of the slower hold's period
+    anywhere in between voids the run."""
     wave = clock(folder, "tune.txt")
     time, value = wave["time"], wave["v(clk)"]
     level = vdd / 2
     first = 1 / frequency(time, value, level, settle, hold)
-    last = 1 / frequency(time, value, level, stop - (hold - settle), stop)
+    last = 1 / frequency(time, value, level, top, stop)
     check_gaps(time, value, level, settle, stop, 1.5 * max(first, last))
     rates = period_frequencies(time, value, level, settle, stop)
     return {"fmin_mhz": rates.min() / 1e6, "fmax_mhz": rates.max() / 1e6}
@@ -191,7 +194,8 @@ def bench_current(folder, settle, vdd):
             if "i(vdd)" not in wave:
                 raise MeasureError(f"current_{band}_{control}.txt: no column i(vdd)")
             time = wave["time"]
-            edges = rising_edges(time, wave["v(clk)"], vdd / 2, settle[band], time[-1])
+            # one whole period is enough for an average in steady state
+            edges = rising_edges(time, wave["v(clk)"], vdd / 2, settle[band], time[-1], least=2)
             worst.append(-average(time, wave["i(vdd)"], edges[0], edges[-1]) * 1e6)
         result[f"{band}_ua"] = max(worst)
     return result
@@ -270,9 +274,9 @@ def main(argv=None):
     folder, vdd = options.folder, options.vdd
     try:
         if options.bench.startswith("tune"):
-            result = bench_tune(folder, 1.0e-6 * scale, 2.5e-6 * scale, 7.5e-6 * scale, vdd)
+            result = bench_tune(folder, 1.2e-6 * scale, 2.7e-6 * scale, 4.3e-6 * scale, 5.0e-6 * scale, vdd)
         elif options.bench == "current":
-            result = bench_current(folder, {"hi": 0.8e-6, "lo": 8e-6}, vdd)
+            result = bench_current(folder, {"hi": 0.8e-6, "lo": 6e-6}, vdd)
         elif options.bench.startswith("startup"):
             origins = {"low": 0.2e-6 * scale, "high": 0.2e-6 * scale, "power": 1.45e-6 * scale}
             result = bench_startup(folder, 1e-7 * scale, origins, vdd)

@@ -11,8 +11,14 @@ so the cell latches in every model bin, and every device runs in weak inversion,
 inversion coefficient. VCTRL steers a bounded control current into each cell's tail through
 three lvt pairs whose switching points are spread around one reference, so the cell current, and
 with it the strength of the cross-coupled pair, follows VCTRL over the span. A cascoded mirror
-takes the 100 nA reference and scales every current by ten with RANGE. Two level restorers bring
-the ring swing to full rail, and a starved buffer with a cross-coupled keeper drives CLK.
+takes the 100 nA reference and scales every current by ten with RANGE. Two level restorers, each
+a differential pair on a range-switched current leg with a mirrored push-pull output, bring the
+ring swing to full rail, and a buffer of two sense inputs, pulse stages and a set-reset latch of
+cross-coupled devices drives CLK.
+
+This is a first cut on schematics. It meets its typical-corner function rows, but several rows
+of the specification are not met yet at other corners and temperatures, nothing is drawn, and
+the behavioural model does not exist yet: the table below and `signoff/pending` say which.
 
 ```
              RANGE  EN
@@ -49,7 +55,21 @@ VCTRL ---> delay_cell A ---AP, AN---> delay_cell B ---BP, BN---+---> level_resto
 | output_buffer | circuit/output_buffer.spice | VDD VSS CKP CKN BS EN CLK | no |
 | aon_vco | circuit/aon_vco.spice | VDD VSS IREF VCTRL EN RANGE CLK | parent |
 
+Where the ports differ from the plan: the mirror also gives VREF and VCAS, the reference and
+cascode gates of the cells' control pairs, the inverted enable ENB, and one output per leg (TAIL
+and CTL1 to CTL3 per cell, RA/RB for the restorer caps, SA/SB for their reset legs, BS for the
+buffer's starve). The cells have no bleed legs, since the bleeds were dropped (design review,
+S1). The ring takes EN and presets cell A from it. Each restorer has RESET for its reset leg and
+PD/PU in place of EN, so that the two park at opposite levels. The buffer's starve input is BS.
+
 ## Results
+
+Every figure below is from the schematic (ngspice 45, the kit's models from
+`libs.tech/combined`, junction areas and estimated wire loads on the netlists), at the typical
+corner (tt, 1.8 V, 27 °C unless the row names another temperature), made by
+`signoff run signoff/aon_vco.toml` as `make test` runs it; the same figures come from
+`signoff sim signoff/aon_vco.toml BENCH --corner tt`. Rows that fail at other corners are
+listed with their worst figure in `signoff/pending`.
 
 RESULTS_TABLE
 
@@ -69,6 +89,7 @@ kit under `PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `
 | command | what it does |
 |---|---|
 | `make sim` | runs the whole IP at typical and prints its frequency and swing on both ranges (bench main) and its supply current (bench current) |
+| `make cell-op` | prints the operating point, node capacitance, swing and tail current of delay cell B in the whole IP at tt and slow (a design record, not a sign-off run) |
 | `make test` | checks that the generated netlist matches its script, runs the unit tests of tools/, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `.ci/run` installs what it can, checks the rest, and calls `make test`.
@@ -82,4 +103,4 @@ kit under `PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `
 | tools/ | clockmeas.py, which measures the waveforms that the benches write |
 | tests/ | unit tests of the measurements, with their input cases in tests/cases/ |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes (failures with cause and fix, operating points, run times) |

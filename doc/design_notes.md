@@ -62,6 +62,41 @@ imaginary part of its admittance at 100 MHz (`make cell-op`, tt), is 9.4 fF agai
 5 fF. The frequency at tt is still inside the band; the budget is open for the layout, where
 wiring adds to it.
 
+**Supply row, attempts on the ring.** Each attempt ran the whole IP at tt, high range,
+VCTRL 0.6 V, at 0, 27 and 70 °C and 1.62, 1.8 and 1.98 V (nine debug runs each, built like the
+main bench); frequencies in MHz as (1.62, 1.8, 1.98 V).
+
+| attempt | change | 0 °C | 27 °C | 70 °C |
+|---|---|---|---|---|
+| base | pair 2 units : diode 1 unit | 9.42, 11.40, 7.55 | 10.97, 11.78, 6.79 | 12.02, 6.95, 6.70 |
+| 1 | pair 3 units : diode 1 | 7.67, 3.92, 2.93 | 8.55, 3.50, 3.31 | 4.28, 3.91, 3.88 |
+| 2a | pair 3 units : diodes 2 | 11.73, 11.86, 7.86 | 12.11, 10.90, 7.37 | 11.16, 7.46, 7.24 |
+| 2b | pair 4 units : diodes 3 | 10.57, 10.50, 7.42 | 10.75, 9.49, 7.16 | 9.71, 7.18, 7.03 |
+
+A stronger latch (1) moves more runs into the slow, full-swing regime; a weaker one (2a, 2b) does
+not remove it. In every case the frequency falls as the swing grows: at 27 °C the base cell's
+swing on BP goes from 0.21 V at 1.8 V to 0.35 V at 1.98 V while its tail current (93.3 and
+92.5 nA) and node capacitance (9.4 and 9.0 fF) hardly move (`make cell-op` deck run at 1.8 and
+1.98 V). The ring alone, with the restorers replaced by 1.5 fF, behaves the same, so the
+restorers are not the cause. A diagnostic run with VCAS forced to 1.5 V, which saturates the
+control cascode, changed the figures (8.7 to 12.3 MHz) but not the spread. Conclusion so far: the
+swing must be set by a clamp or a replica loop rather than by how far the latch gets in a half
+period. A diode-connected clamp across the outputs cannot do it with these devices: at the ring's
+common mode of about 1.2 V an lvt NMOS clamp has about 0.65 V of threshold with body effect and a
+PMOS clamp about 0.85 V, more than the 0.6 V diode drop it would have to undercut. supply_hi and
+supply_lo stay pending after these two attempts.
+
+**Under mismatch the ring's own duty skews at the top of the span.** In 15 of 20 duty_hi
+mismatch samples CLK has no edge at VCTRL 1.0 V. In sample 1 at VCTRL 1.0 V (18 MHz) BN is high
+for only 12 ns of the 56 ns period, and the restorer on BP/BN cannot pull CKP below 1.0 V in that
+time. The cells' load devices are single W = 1, L = 0.25 um units, whose threshold mismatch in
+weak inversion unbalances the latch. Two restorer variants were tried on samples 1 to 8 at
+VCTRL 1.0 V: four pull-up and four pull-down units (CLK toggled in 4 of 8 samples, as before)
+and a reset leg that always drains TURN (4 of 8). Neither helps while the ring's half periods
+are this unequal; the fix belongs in the cell's matching (larger load units in common-centroid
+placement), with the current that their capacitance needs. duty_hi_mismatch and
+duty_lo_mismatch stay pending.
+
 ## Restorer
 
 **The self-biased amplifier of the plan has no headroom here.** The ring outputs sit between
@@ -144,3 +179,47 @@ and `reset`.
 **An ngspice variable followed by a dot is read as one name.** `wrdata current_hi_$level.txt`
 was read as the variable `level.txt`, so the first runs of the current, supply and duty benches
 wrote nothing and their rows were not measured. Fix: `{$level}`.
+
+## Operating points of the delay cell
+
+From `make cell-op` (bench/cell_op.sp): cell B inside the whole IP, high range, VCTRL 0.6 V,
+EN high, at the DC balanced point where both sides carry half the tail and the stack has least
+headroom. Schematic, kit models from libs.tech/combined; at slow the wire capacitors stay ideal.
+VTH is the model's; for the PMOS rows the voltages are magnitudes (VSG, VSD, |VTH|); gm/id in 1/V. The pair and loads sit 0.12 V and 0.24 V below their
+thresholds, so both are in weak inversion; the loads' gm/id of 16.5/V reflects a slope factor of
+about 2.4 in this short PMOS, not moderate inversion.
+
+Typical (tt, 27 °C, 1.8 V):
+
+| device | role | I (nA) | VGS (V) | VDS (V) | VTH (V) | gm/id |
+|---|---|---|---|---|---|---|
+| XNIP, XNIN | lvt pair, W 1 L 0.5 | 46.4 | 0.521 | 0.521 | 0.639 | 25.9 |
+| XNCAS | lvt control cascode | 62.2 | 0.598 | 0.009 | 0.637 | 19.7 |
+| XNC21 | control pair 2, VCTRL side | 21.0 | 0.426 | 0.487 | 0.548 | 25.7 |
+| XNR21 | control pair 2, VREF side | 19.1 | 0.409 | 1.626 | 0.548 | 26.2 |
+| XPDP, XPDN | PMOS diode loads, W 1 L 0.25 | 15.5 | 0.609 | 0.609 | 0.845 | 16.5 |
+| XPXP1, XPXN1 | cross-coupled units | 15.5 | 0.609 | 0.609 | 0.845 | 16.5 |
+
+Nodes: BP = BN 1.191 V, TAIL 0.670 V, STEER 0.661 V, VCAS 1.259 V, VREF 0.583 V. Node
+capacitance of BP 9.39 fF. In the running ring (2 to 4 us): BP swings 0.208 V (1.142 to
+1.350 V), the tail averages 93.3 nA, TAIL stays above 0.681 V and STEER above 0.670 V.
+
+Slow (ss, 0 °C, 1.62 V):
+
+| device | role | I (nA) | VGS (V) | VDS (V) | VTH (V) | gm/id |
+|---|---|---|---|---|---|---|
+| XNIP, XNIN | lvt pair | 34.5 | 0.528 | 0.528 | 0.652 | 27.8 |
+| XNCAS | lvt control cascode | 38.8 | 0.948 | 0.0002 | 0.651 | 3.5 |
+| XNC21 | control pair 2, VCTRL side | 9.5 | 0.456 | 0.261 | 0.596 | 28.7 |
+| XNR21 | control pair 2, VREF side | 30.2 | 0.482 | 1.476 | 0.596 | 26.8 |
+| XPDP, XPDN | PMOS diode loads | 11.5 | 0.687 | 0.687 | 0.918 | 17.4 |
+| XPXP1, XPXN1 | cross-coupled units | 11.5 | 0.687 | 0.687 | 0.918 | 17.4 |
+
+Nodes: BP = BN 0.933 V, TAIL 0.405 V, STEER 0.405 V, VCAS 1.353 V, VREF 0.626 V. Node
+capacitance of BP 9.62 fF. Running: BP swings 0.385 V (0.846 to 1.232 V), the tail averages
+71.4 nA, TAIL and STEER stay above 0.512 V.
+
+What this shows for the review: there is no series PMOS tail (R3); the loads at L = 0.25 um
+leave the pair 0.53 V and the control pairs 0.26 V at slow, well above 3 UT (R11); the control
+cascode is in triode at both corners (R9, open); and stage B carries about 9.5 fF, not the
+planned 5 fF (R1, open).
