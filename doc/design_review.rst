@@ -1,11 +1,10 @@
 Design review of the aon_vco plan
 =================================
 
-The plan was reviewed twice, by reading and hand calculation against the kit's model cards.
-The first review gave R1 to R13; a second reading gave S1 and S2, which were then checked
-against the circuit as built. Each row
-names the failing case, how serious it is, what the design does about it, and the bench or run
-that covers it. Rows marked *open* are in ``signoff/pending`` or in the design notes.
+The plan went through two design reviews, made by reading and by hand calculation against the
+kit's model cards. The first gave R1 to R13 and the second S1 and S2. Each row names the
+failing case, how serious it is, what the design does about it, and the bench or run that
+covers it. Rows marked *open* are in ``signoff/pending`` or in the design notes.
 
 .. list-table::
    :header-rows: 1

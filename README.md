@@ -71,7 +71,31 @@ corner (tt, 1.8 V, 27 °C unless the row names another temperature), made by
 `signoff sim signoff/aon_vco.toml BENCH --corner tt`. Rows that fail at other corners are
 listed with their worst figure in `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | figure at tt | met at tt | at every corner |
+|---|---|---|---|---|
+| tune_lo_min | at most 0.8 MHz | 0.324, 0.279, 0.280 MHz (0, 27, 70 °C) | yes | met (worst 0.460 MHz, slow 0 °C) |
+| tune_lo_max | at least 1.25 MHz | 2.52, 1.38, 1.24 MHz (0, 27, 70 °C) | no, at 70 °C | pending |
+| tune_hi_min | at most 8 MHz | 4.13, 2.73, 2.26 MHz (0, 27, 70 °C) | yes | met (worst 4.13 MHz, tt 0 °C) |
+| tune_hi_max | at least 12.5 MHz | 19.1, 19.6, 10.4 MHz (0, 27, 70 °C) | no, at 70 °C | pending (worst 10.2 MHz, fast 70 °C) |
+| current_hi | at most 3 uA | 2.22 uA | yes | specified at tt only |
+| current_lo | at most 0.6 uA | 0.257 uA | yes | specified at tt only |
+| current_lo_stretch | at most 0.3 uA | 0.257 uA | yes (stretch) | specified at tt only |
+| startup_hi | at most 20 periods of 100 ns | 2.49 | yes | met (worst 3.41, slow) |
+| startup_lo | at most 20 periods of 1 us | 2.21 | yes | met (worst 2.41, slow) |
+| supply_hi | at most 5% | 34.3%, 76.4% (0, 70 °C) | no | pending |
+| supply_lo | at most 5% | 42.4%, 5.15% (0, 70 °C) | no | pending (worst 89.3%, fast 0 °C) |
+| duty_hi | 45 to 55% | 50.7% | yes | met (worst 50.9%, fast) |
+| duty_hi_mismatch | 45 to 55%, 20 samples | no CLK edge at one end of the span in 16 of 20 samples | no | pending |
+| duty_lo | 45 to 55% | 50.2% | yes | pending (57.0% at fast) |
+| duty_lo_mismatch | 45 to 55%, 20 samples | no CLK edge in 13 of 20 samples | no | pending |
+| main_typical_hi | 8 to 12.5 MHz | 11.78 MHz | yes | specified at tt only |
+| main_typical_lo | 0.8 to 1.25 MHz | 0.839 MHz | yes | specified at tt only |
+| main_swing | at least 90% of VDD | 100.7% | yes | met |
+| restorer_start | 1 = started | 1 (both restorers draw 0.654 uA) | yes | met (0.545 uA slow, 1.04 uA fast) |
+| model_agreement | at most 5% | no model yet | no | pending |
+
+The whole run takes 8.3 minutes on 8 cores (89 ngspice runs; `signoff run` with `-j 8`). Its
+verdict is SIGNOFF OPEN: nothing is signed off until every row is met.
 
 ## Sign-off
 

@@ -86,13 +86,16 @@ common mode of about 1.2 V an lvt NMOS clamp has about 0.65 V of threshold with 
 PMOS clamp about 0.85 V, more than the 0.6 V diode drop it would have to undercut. supply_hi and
 supply_lo stay pending after these two attempts.
 
-**Under mismatch the ring's own duty skews at the top of the span.** In 15 of 20 duty_hi
-mismatch samples CLK has no edge at VCTRL 1.0 V. In sample 1 at VCTRL 1.0 V (18 MHz) BN is high
+**Under mismatch the ring's own duty skews at the top of the span.** In 16 of 20 duty_hi
+mismatch samples CLK has no edge at one end of the span or both. Debug runs of samples 1 to 8
+(the signoff run's decks with the ring nodes saved) had no CLK edge in 5 of them at VCTRL 1.0 V
+and in 1 of them (sample 1) at 0.2 V. In sample 1 at VCTRL 1.0 V (18 MHz) BN is high
 for only 12 ns of the 56 ns period, and the restorer on BP/BN cannot pull CKP below 1.0 V in that
 time. The cells' load devices are single W = 1, L = 0.25 um units, whose threshold mismatch in
 weak inversion unbalances the latch. Two restorer variants were tried on samples 1 to 8 at
-VCTRL 1.0 V: four pull-up and four pull-down units (CLK toggled in 4 of 8 samples, as before)
-and a reset leg that always drains TURN (4 of 8). Neither helps while the ring's half periods
+VCTRL 1.0 V, where the restorer as built let CLK toggle in 3 of the 8: four pull-up and four
+pull-down units, all nfet units at W = 1 um (4 of 8), and a reset leg that always drains TURN
+(3 of 8). Neither helps while the ring's half periods
 are this unequal; the fix belongs in the cell's matching (larger load units in common-centroid
 placement), with the current that their capacitance needs. duty_hi_mismatch and
 duty_lo_mismatch stay pending.
@@ -223,3 +226,36 @@ What this shows for the review: there is no series PMOS tail (R3); the loads at 
 leave the pair 0.53 V and the control pairs 0.26 V at slow, well above 3 UT (R11); the control
 cascode is in triode at both corners (R9, open); and stage B carries about 9.5 fF, not the
 planned 5 fF (R1, open).
+
+**Bench runs took up to two and a half minutes.** Every bench first powered the IP up and waited
+about 1.5 us (15 us on the low range) for the mirror's gate line, and the tuning ramp took 5 us.
+Fix: the steady-state benches (tune, current, supply, duty, main) start from the DC operating
+point with VDD up and EN low, so the mirror is settled and only enable is exercised; power-up
+stays a case of the start-up benches. Holds and ramps were then cut to what their measures need
+(at least three periods at the lowest frequency of a hold, one whole period for a current
+average). A first tuning window that began 0.5 us after EN caught a start-up period (406 ns
+against 348 to 366 ns in steady state at tt, VCTRL 0.2 V), so the low hold now starts 1 us after
+EN.
+
+## Bench run times
+
+One ngspice run on one thread at tt, from `signoff sim signoff/aon_vco.toml BENCH --corner tt
+--samples 0 -j 1`, with at most one other such run on the machine, in seconds (a record, not a
+timed test). The tune and supply benches run once per temperature of their rows.
+
+| bench | run time (s) |
+|---|---|
+| main | 26 |
+| restorer_start | 15 |
+| current | 49 |
+| startup_hi | 55 |
+| startup_lo | 56 |
+| duty_hi | 27 |
+| duty_lo | 25 |
+| supply_hi | 46 (0 °C), 23 (70 °C) |
+| supply_lo | 31 (0 °C), 58 (70 °C) |
+| tune_hi | 27 (0 °C), 55 (27 °C), 37 (70 °C) |
+| tune_lo | 28 (0 °C), 57 (27 °C), 35 (70 °C) |
+
+The whole `signoff run` (all corners, 20 mismatch samples for each duty row) is timed in the
+README.
