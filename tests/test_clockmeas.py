@@ -135,36 +135,36 @@ def test_supply_shift_from_three_files(tmp_path):
     assert clockmeas.bench_supply(tmp_path, 1.5e-6)["shift_pct"] == pytest.approx(5.0, abs=0.1)
 
 
-def test_current_takes_worst_of_three(tmp_path):
+def save_currents(folder, frequency, stop, amps):
+    """current_{hi,lo}_{0.2,0.6,1.0}.txt: a square clock and a supply current of amps(control, time)
+    on the high range, with the low range ten times slower and ten times smaller."""
     for band, scale in (("hi", 1), ("lo", 10)):
-        for control, amps in (("0.2", 1e-6), ("0.6", 2.5e-6), ("1.0", 2e-6)):
-            time, value = square(10e6 / scale, 0.5, 4e-6 * scale)
-            save(tmp_path, f"current_{band}_{control}.txt",
-                 {"time": time, "v(clk)": value, "i(vdd)": np.full_like(time, -amps / scale)})
+        for control in ("0.2", "0.6", "1.0"):
+            time, value = square(frequency / scale, 0.5, stop * scale)
+            current = amps(control, time / scale) / scale
+            save(folder, f"current_{band}_{control}.txt", {"time": time, "v(clk)": value, "i(vdd)": -current})
+
+
+def test_current_takes_worst_of_three(tmp_path):
+    levels = {"0.2": 1e-6, "0.6": 2.5e-6, "1.0": 2e-6}
+    save_currents(tmp_path, 10e6, 4e-6, lambda control, time: np.full_like(time, levels[control]))
     result = clockmeas.bench_current(tmp_path, {"hi": 1.5e-6, "lo": 15e-6}, 1.8)
     assert result["hi_ua"] == pytest.approx(2.5, rel=1e-3)
     assert result["lo_ua"] == pytest.approx(0.25, rel=1e-3)
 
 
-def test_current_takes_worst_in_either_order(tmp_path):
-    for order in ((3e-6, 1e-6, 2e-6), (1e-6, 2e-6, 3e-6)):
-        for band, scale in (("hi", 1), ("lo", 10)):
-            for control, amps in zip(("0.2", "0.6", "1.0"), order):
-                time, value = square(10e6 / scale, 0.5, 4e-6 * scale)
-                save(tmp_path, f"current_{band}_{control}.txt",
-                     {"time": time, "v(clk)": value, "i(vdd)": np.full_like(time, -amps / scale)})
-        result = clockmeas.bench_current(tmp_path, {"hi": 1.5e-6, "lo": 15e-6}, 1.8)
-        assert result["hi_ua"] == pytest.approx(3.0, rel=1e-3)
-        assert result["lo_ua"] == pytest.approx(0.3, rel=1e-3)
+@pytest.mark.parametrize("order", [(3e-6, 1e-6, 2e-6), (1e-6, 2e-6, 3e-6)])
+def test_current_takes_worst_in_either_order(tmp_path, order):
+    levels = dict(zip(("0.2", "0.6", "1.0"), order))
+    save_currents(tmp_path, 10e6, 4e-6, lambda control, time: np.full_like(time, levels[control]))
+    result = clockmeas.bench_current(tmp_path, {"hi": 1.5e-6, "lo": 15e-6}, 1.8)
+    assert result["hi_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert result["lo_ua"] == pytest.approx(0.3, rel=1e-3)
 
 
 def test_current_leaves_out_the_start(tmp_path):
     # 10 uA before the settling time, 1 uA after: only the second counts
-    for band, scale in (("hi", 1), ("lo", 10)):
-        for control in ("0.2", "0.6", "1.0"):
-            time, value = square(10e6 / scale, 0.5, 3e-6 * scale)
-            amps = np.where(time < 1e-6 * scale, 10e-6, 1e-6) / scale
-            save(tmp_path, f"current_{band}_{control}.txt", {"time": time, "v(clk)": value, "i(vdd)": -amps})
+    save_currents(tmp_path, 10e6, 3e-6, lambda control, time: np.where(time < 1e-6, 10e-6, 1e-6))
     result = clockmeas.bench_current(tmp_path, {"hi": 1.2e-6, "lo": 12e-6}, 1.8)
     assert result["hi_ua"] == pytest.approx(1.0, rel=1e-3)
     assert result["lo_ua"] == pytest.approx(0.1, rel=1e-3)
@@ -172,11 +172,7 @@ def test_current_leaves_out_the_start(tmp_path):
 
 def test_current_needs_one_whole_period(tmp_path):
     # a single rising edge after settling is no period to average over
-    for band, scale in (("hi", 1), ("lo", 10)):
-        for control in ("0.2", "0.6", "1.0"):
-            time, value = square(1e6 / scale, 0.5, 1.6e-6 * scale)
-            save(tmp_path, f"current_{band}_{control}.txt",
-                 {"time": time, "v(clk)": value, "i(vdd)": np.full_like(time, -1e-6)})
+    save_currents(tmp_path, 1e6, 1.6e-6, lambda control, time: np.full_like(time, 1e-6))
     with pytest.raises(MeasureError):
         clockmeas.bench_current(tmp_path, {"hi": 0.8e-6, "lo": 8e-6}, 1.8)
 

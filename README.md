@@ -3,12 +3,13 @@
 aon_vco is an always-on clock for the sleep domain of an inference accelerator, in SKY130. It
 keeps the wake timer and the power sequencer running while the main PLL is off. It is a two-stage
 differential ring VCO with two ranges, 0.8 to 1.25 MHz and 8 to 12.5 MHz, for 1.62 to 1.98 V and
-0 to 70 °C, and it draws under 3 µA on the high range.
+0 to 70 °C, and its specification allows at most 3 µA on the high range (2.22 µA at tt on the
+schematic, in the run of the Results table).
 
 Each delay cell is an lvt NMOS pair loaded by PMOS diodes in parallel with a cross-coupled PMOS
 pair, which gives the cell its local positive feedback. The pair is two units of the diode's size,
-so the cell latches in every model bin, and every device runs in weak inversion, sized by
-inversion coefficient. VCTRL steers a bounded control current into each cell's tail through
+so the cell latches in every model bin, and every device of the cell runs in weak inversion,
+sized by inversion coefficient (operating points in the design notes). VCTRL steers a bounded control current into each cell's tail through
 three lvt pairs whose switching points are spread around one reference, so the cell current, and
 with it the strength of the cross-coupled pair, follows VCTRL over the span. A cascoded mirror
 takes the 100 nA reference and scales every current by ten with RANGE. Two level restorers, each
@@ -29,7 +30,7 @@ VCTRL ---> delay_cell A ---AP, AN---> delay_cell B ---BP, BN---+---> level_resto
                ^                                               |                                   |
                +-------------- BN, BP (crossed) ---------------+---> level_restorer (BN/BP) --CKN--+
                                                                                                    v
-                                                           output_buffer (keeper, chain) ---> CLK
+                                                           output_buffer (sense, pulses, latch) ---> CLK
 ```
 
 ## Pins
@@ -123,7 +124,7 @@ kit under `PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `
 | path | contents |
 |---|---|
 | circuit/ | one subcircuit a file |
-| bench/ | ngspice decks, one a bench, and dut.inc, the IP as the benches load it |
+| bench/ | ngspice decks, one a bench, dut.inc, the IP as the benches load it, and cell_op.sp, the operating-point record of `make cell-op` |
 | tools/ | clockmeas.py, which measures the waveforms that the benches write |
 | tests/ | unit tests of the measurements, with their input cases in tests/cases/ |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
