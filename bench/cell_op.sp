@@ -1,7 +1,7 @@
 * aon_vco delay cell B in the whole IP: operating point, node capacitance, swing and tail current
 * A plain deck for the design record, not a sign-off bench. `make cell-op` runs it at the typical
-* and slow corners from build/cell_op/, where a two-line header gives it the kit's models and the
-* corner's temperature and supply. High range, VCTRL 0.6 V, EN high.
+* and slow corners from build/cell_op/, where a short header gives it the kit's models, the
+* corner's temperature and supply, and the leaf cells' schematics. High range, VCTRL 0.6 V, EN high.
 .include ../circuit/vco_ring.spice
 .include ../circuit/aon_vco.spice
 
@@ -25,61 +25,8 @@ set num_threads=1
 * stack has least headroom (both sides carry half the tail).
 op
 echo "operating point of cell B at the balanced point"
-echo "device  id_nA  vgs_V  vds_V  vth_V  gm/id_1/V"
-let idn = abs(@m.xdut.xring.xb.xnip.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e9
-let vgs = @m.xdut.xring.xb.xnip.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let vds = @m.xdut.xring.xb.xnip.msky130_fd_pr__nfet_01v8_lvt[vds]
-let vth = @m.xdut.xring.xb.xnip.msky130_fd_pr__nfet_01v8_lvt[vth]
-let gmid = @m.xdut.xring.xb.xnip.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xring.xb.xnip.msky130_fd_pr__nfet_01v8_lvt[id])
-echo "xnip $&idn $&vgs $&vds $&vth $&gmid"
-let idn = abs(@m.xdut.xring.xb.xnin.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e9
-let vgs = @m.xdut.xring.xb.xnin.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let vds = @m.xdut.xring.xb.xnin.msky130_fd_pr__nfet_01v8_lvt[vds]
-let vth = @m.xdut.xring.xb.xnin.msky130_fd_pr__nfet_01v8_lvt[vth]
-let gmid = @m.xdut.xring.xb.xnin.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xring.xb.xnin.msky130_fd_pr__nfet_01v8_lvt[id])
-echo "xnin $&idn $&vgs $&vds $&vth $&gmid"
-let idn = abs(@m.xdut.xring.xb.xncas.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e9
-let vgs = @m.xdut.xring.xb.xncas.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let vds = @m.xdut.xring.xb.xncas.msky130_fd_pr__nfet_01v8_lvt[vds]
-let vth = @m.xdut.xring.xb.xncas.msky130_fd_pr__nfet_01v8_lvt[vth]
-let gmid = @m.xdut.xring.xb.xncas.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xring.xb.xncas.msky130_fd_pr__nfet_01v8_lvt[id])
-echo "xncas $&idn $&vgs $&vds $&vth $&gmid"
-let idn = abs(@m.xdut.xring.xb.xnc21.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e9
-let vgs = @m.xdut.xring.xb.xnc21.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let vds = @m.xdut.xring.xb.xnc21.msky130_fd_pr__nfet_01v8_lvt[vds]
-let vth = @m.xdut.xring.xb.xnc21.msky130_fd_pr__nfet_01v8_lvt[vth]
-let gmid = @m.xdut.xring.xb.xnc21.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xring.xb.xnc21.msky130_fd_pr__nfet_01v8_lvt[id])
-echo "xnc21 $&idn $&vgs $&vds $&vth $&gmid"
-let idn = abs(@m.xdut.xring.xb.xnr21.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e9
-let vgs = @m.xdut.xring.xb.xnr21.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let vds = @m.xdut.xring.xb.xnr21.msky130_fd_pr__nfet_01v8_lvt[vds]
-let vth = @m.xdut.xring.xb.xnr21.msky130_fd_pr__nfet_01v8_lvt[vth]
-let gmid = @m.xdut.xring.xb.xnr21.msky130_fd_pr__nfet_01v8_lvt[gm] / abs(@m.xdut.xring.xb.xnr21.msky130_fd_pr__nfet_01v8_lvt[id])
-echo "xnr21 $&idn $&vgs $&vds $&vth $&gmid"
-let idn = abs(@m.xdut.xring.xb.xpdp.msky130_fd_pr__pfet_01v8[id]) * 1e9
-let vgs = @m.xdut.xring.xb.xpdp.msky130_fd_pr__pfet_01v8[vgs]
-let vds = @m.xdut.xring.xb.xpdp.msky130_fd_pr__pfet_01v8[vds]
-let vth = @m.xdut.xring.xb.xpdp.msky130_fd_pr__pfet_01v8[vth]
-let gmid = @m.xdut.xring.xb.xpdp.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xdut.xring.xb.xpdp.msky130_fd_pr__pfet_01v8[id])
-echo "xpdp $&idn $&vgs $&vds $&vth $&gmid"
-let idn = abs(@m.xdut.xring.xb.xpdn.msky130_fd_pr__pfet_01v8[id]) * 1e9
-let vgs = @m.xdut.xring.xb.xpdn.msky130_fd_pr__pfet_01v8[vgs]
-let vds = @m.xdut.xring.xb.xpdn.msky130_fd_pr__pfet_01v8[vds]
-let vth = @m.xdut.xring.xb.xpdn.msky130_fd_pr__pfet_01v8[vth]
-let gmid = @m.xdut.xring.xb.xpdn.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xdut.xring.xb.xpdn.msky130_fd_pr__pfet_01v8[id])
-echo "xpdn $&idn $&vgs $&vds $&vth $&gmid"
-let idn = abs(@m.xdut.xring.xb.xpxp1.msky130_fd_pr__pfet_01v8[id]) * 1e9
-let vgs = @m.xdut.xring.xb.xpxp1.msky130_fd_pr__pfet_01v8[vgs]
-let vds = @m.xdut.xring.xb.xpxp1.msky130_fd_pr__pfet_01v8[vds]
-let vth = @m.xdut.xring.xb.xpxp1.msky130_fd_pr__pfet_01v8[vth]
-let gmid = @m.xdut.xring.xb.xpxp1.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xdut.xring.xb.xpxp1.msky130_fd_pr__pfet_01v8[id])
-echo "xpxp1 $&idn $&vgs $&vds $&vth $&gmid"
-let idn = abs(@m.xdut.xring.xb.xpxn1.msky130_fd_pr__pfet_01v8[id]) * 1e9
-let vgs = @m.xdut.xring.xb.xpxn1.msky130_fd_pr__pfet_01v8[vgs]
-let vds = @m.xdut.xring.xb.xpxn1.msky130_fd_pr__pfet_01v8[vds]
-let vth = @m.xdut.xring.xb.xpxn1.msky130_fd_pr__pfet_01v8[vth]
-let gmid = @m.xdut.xring.xb.xpxn1.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xdut.xring.xb.xpxn1.msky130_fd_pr__pfet_01v8[id])
-echo "xpxn1 $&idn $&vgs $&vds $&vth $&gmid"
+show m.xdut.xring.xb.xnip.msky130_fd_pr__nfet_01v8_lvt m.xdut.xring.xb.xnin.msky130_fd_pr__nfet_01v8_lvt m.xdut.xring.xb.xncas.msky130_fd_pr__nfet_01v8_lvt m.xdut.xring.xb.xnc21.msky130_fd_pr__nfet_01v8_lvt m.xdut.xring.xb.xnr21.msky130_fd_pr__nfet_01v8_lvt : id gm vgs vds vth
+show m.xdut.xring.xb.xpdp.msky130_fd_pr__pfet_01v8 m.xdut.xring.xb.xpdn.msky130_fd_pr__pfet_01v8 m.xdut.xring.xb.xpxp1.msky130_fd_pr__pfet_01v8 m.xdut.xring.xb.xpxn1.msky130_fd_pr__pfet_01v8 : id gm vgs vds vth
 let nbp = v(xdut.bp)
 let nbn = v(xdut.bn)
 let ntail = v(xdut.tailb)

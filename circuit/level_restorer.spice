@@ -1,22 +1,24 @@
-* aon_vco level restorer: lvt pair, mirrored push-pull output to full rail
+* aon_vco level restorer: pair on the ILIM leg, mirrored push-pull output to full rail
 .subckt level_restorer VDD VSS INP INN ILIM RESET PD PU OUT
 
 * input pair
-* The ring sits within 0.7 V of VDD, so the pair runs with its source near 1.1 V and its drains
-* only tens of millivolts above it. It works as a current switch, which is all it has to do.
-* lvt, IC about 0.05 at 60 nA; short L keeps the input near 1 fF
+* The ring sits within 0.7 V of VDD, so the pair runs with its source near 1.05 V at tt and its
+* drains about 0.15 V above it. It works as a current switch on ILIM (120 nA high range, 12 nA
+* low). Standard nfet, not lvt, keeps the source 0.1 V lower; W=1 L=0.15 keeps the input near 1 fF
 XNIP DRAINN INP ILIM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNIN DRAINP INN ILIM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS diodes
+* L=0.18: 0.60 V at 60 nA; L=0.15 copies 3.4x at full VSD (DIBL), L>=0.25 leaves the pair no headroom
 XPDP DRAINP DRAINP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDN DRAINN DRAINN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pull-up, two diode units: twice ILIM into OUT
+* pull-up, two diode units: about twice ILIM into OUT, more while VSD is large
 XPUP1 OUT DRAINN PULLUP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUP2 OUT DRAINN PULLUP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pull-down, through an NMOS mirror of two
+* minimum NMOS, so that TURN holds little charge for the reset leg to drain
 XPTURN TURN DRAINP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNTURN TURN TURN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNDN1 OUT TURN PULLDOWN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -272,6 +272,8 @@ def main(argv=None):
         parser.error("no supply voltage: give --vdd or set SIGNOFF_VDD")
     scale = 10 if options.bench.endswith("_lo") else 1
     folder, vdd = options.folder, options.vdd
+    # Windows in seconds on the high range (ten times longer on the low); they follow the EN,
+    # hold and ramp times in the decks under bench/, and change with them.
     try:
         if options.bench.startswith("tune"):
             result = bench_tune(folder, 1.2e-6 * scale, 2.7e-6 * scale, 4.3e-6 * scale, 5.0e-6 * scale, vdd)

@@ -188,7 +188,8 @@ wrote nothing and their rows were not measured. Fix: `{$level}`.
 From `make cell-op` (bench/cell_op.sp): cell B inside the whole IP, high range, VCTRL 0.6 V,
 EN high, at the DC balanced point where both sides carry half the tail and the stack has least
 headroom. Schematic, kit models from libs.tech/combined; at slow the wire capacitors stay ideal.
-VTH is the model's; for the PMOS rows the voltages are magnitudes (VSG, VSD, |VTH|); gm/id in 1/V. The pair and loads sit 0.12 V and 0.24 V below their
+VTH is the model's; for the PMOS rows the voltages are magnitudes (VSG, VSD, |VTH|); gm/id in 1/V is the printed gm
+over the printed id. The pair and loads sit 0.12 V and 0.24 V below their
 thresholds, so both are in weak inversion; the loads' gm/id of 16.5/V reflects a slope factor of
 about 2.4 in this short PMOS, not moderate inversion.
 
