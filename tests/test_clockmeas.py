@@ -193,6 +193,23 @@ def test_tune_finds_both_ends(tmp_path):
     assert result["fmax_mhz"] == pytest.approx(15.0, rel=0.02)
 
 
+def test_tune_takes_the_ends_in_either_order(tmp_path):
+    time, value = chirp(15e6, 3e6, 2.2e-6, 4.2e-6, 6e-6)
+    save(tmp_path, "tune.txt", {"time": time, "v(clk)": value})
+    result = clockmeas.bench_tune(tmp_path, 0.7e-6, 2.2e-6, 4.2e-6, 6e-6, 1.8)
+    assert result["fmin_mhz"] == pytest.approx(3.0, rel=0.01)
+    assert result["fmax_mhz"] == pytest.approx(15.0, rel=0.02)
+
+
+def test_tune_ignores_an_overshoot_in_the_ramp(tmp_path):
+    time = np.arange(0, 5e-6, 0.5e-9)
+    rate = np.interp(time, [0, 2.2e-6, 3.8e-6, 4.2e-6, 5e-6], [3e6, 3e6, 18e6, 15e6, 15e6])
+    value = np.where(np.cumsum(rate) * 0.5e-9 % 1 < 0.5, 1.8, 0.0)
+    save(tmp_path, "tune.txt", {"time": time, "v(clk)": value})
+    result = clockmeas.bench_tune(tmp_path, 0.7e-6, 2.2e-6, 4.2e-6, 5e-6, 1.8)
+    assert result["fmax_mhz"] == pytest.approx(15.0, rel=0.02)
+
+
 def test_tune_fails_on_a_stall_in_the_ramp(tmp_path):
     time, value = chirp(3e6, 15e6, 2.2e-6, 4.2e-6, 5e-6)
     value = np.where((time > 3.0e-6) & (time < 3.8e-6), 0.0, value)
@@ -214,7 +231,22 @@ def test_missing_bench_file_fails(tmp_path):
 
 
 def test_command_line_fails_without_waveforms(tmp_path):
-    assert clockmeas.main(["main", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
+    windows = "settle_hi=0.8e-6,settle_lo=8e-6"
+    assert clockmeas.main(["main", "--folder", str(tmp_path), "--vdd", "1.8", "--windows", windows]) == 1
+
+
+def test_command_line_reads_windows(tmp_path):
+    time, value = square(10e6, 0.5, 3e-6)
+    save(tmp_path, "duty_0.2.txt", {"time": time, "v(clk)": value})
+    time, value = square(10e6, 0.47, 3e-6)
+    save(tmp_path, "duty_1.0.txt", {"time": time, "v(clk)": value})
+    assert clockmeas.run_bench("duty_hi", tmp_path, 1.8, "settle=0.5e-6")["pct"] == pytest.approx(47.0, abs=0.3)
+
+
+@pytest.mark.parametrize("windows", ["", "settle", "settle=soon", "settle=1e-6,stop=2e-6", "hold=1e-6"])
+def test_windows_missing_extra_or_garbled_fail(windows):
+    with pytest.raises(MeasureError):
+        clockmeas.parse_windows(windows, ("settle",))
 
 
 # restorer start-up
@@ -231,16 +263,64 @@ def test_started_needs_full_swing():
     assert clockmeas.started(time, value, 1.8, 1e-6, 1.3e-6) == 0
 
 
+def restorer_wave(folder, delay, columns=None):
+    """A 10 MHz ring from 1 us and CKP following it from delay; 0.25 uA and 4 uA supplies."""
+    time, ckp = square(10e6, 0.5, 3e-6, delay=delay)
+    _, ring = square(10e6, 0.5, 3e-6, delay=1.0e-6, low=1.0, high=1.3)
+    wave = {"time": time, "v(ckp)": np.where(time < delay, 0.0, ckp), "v(bp)": ring, "v(bn)": 2.3 - ring,
+            "i(vrestorer)": np.full_like(time, -0.25e-6), "i(vcore)": np.full_like(time, -4e-6)}
+    save(folder, "restorer.txt", {name: wave[name] for name in (columns or wave)})
+
+
 def test_restorer_bench_current(tmp_path):
-    time, value = square(10e6, 0.5, 3e-6, delay=1.05e-6)
-    save(tmp_path, "restorer.txt", {"time": time, "v(ckp)": value, "i(vrestorer)": np.full_like(time, -0.25e-6)})
-    result = clockmeas.bench_restorer(tmp_path, 1e-6, 1e-7, 1.8)
+    restorer_wave(tmp_path, 1.05e-6)
+    result = clockmeas.bench_restorer(tmp_path, 1e-6, 1.8)
     assert result["started"] == 1
     assert result["current_ua"] == pytest.approx(0.25, rel=1e-3)
+    assert result["core_ua"] == pytest.approx(4.0, rel=1e-3)
+    assert result["ring_mhz"] == pytest.approx(10.0, rel=1e-3)
 
 
-def test_restorer_bench_needs_current_column(tmp_path):
-    time, value = square(10e6, 0.5, 3e-6, delay=1.05e-6)
-    save(tmp_path, "restorer.txt", {"time": time, "v(ckp)": value})
+def test_restorer_bench_late_start(tmp_path):
+    restorer_wave(tmp_path, 1.45e-6)
+    assert clockmeas.bench_restorer(tmp_path, 1e-6, 1.8)["started"] == 0
+
+
+@pytest.mark.parametrize("missing", ["v(bp)", "i(vrestorer)", "i(vcore)"])
+def test_restorer_bench_needs_every_column(tmp_path, missing):
+    names = ["time", "v(ckp)", "v(bp)", "v(bn)", "i(vrestorer)", "i(vcore)"]
+    restorer_wave(tmp_path, 1.05e-6, [name for name in names if name != missing])
     with pytest.raises(MeasureError):
-        clockmeas.bench_restorer(tmp_path, 1e-6, 1e-7, 1.8)
+        clockmeas.bench_restorer(tmp_path, 1e-6, 1.8)
+
+
+# ring alone
+
+def save_ring(folder, name, frequency, duty, stop, swap=False):
+    time, high = square(frequency, duty, stop, low=1.0, high=1.3)
+    low = 2.3 - high
+    bp, bn = (low, high) if swap else (high, low)
+    save(folder, name, {"time": time, "v(bp)": bp, "v(bn)": bn, "i(vdd)": np.full_like(time, -0.5e-6)})
+
+
+def test_ring_point_known(tmp_path):
+    save_ring(tmp_path, "ring_vdd_1.8.txt", 6e6, 0.45, 6e-6)
+    row = clockmeas.ring_point(tmp_path / "ring_vdd_1.8.txt", 2.4e-6)
+    assert row["f_mhz"] == pytest.approx(6.0, rel=1e-3)
+    assert row["duty_pct"] == pytest.approx(45.0, abs=0.3)
+    assert row["swing_v"] == pytest.approx(0.3, abs=1e-6)
+    assert row["current_ua"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_ring_duty_follows_the_phase(tmp_path):
+    save_ring(tmp_path, "ring_vdd_1.8.txt", 6e6, 0.45, 6e-6, swap=True)
+    assert clockmeas.ring_point(tmp_path / "ring_vdd_1.8.txt", 2.4e-6)["duty_pct"] == pytest.approx(55.0, abs=0.3)
+
+
+def test_ring_record_needs_files_and_columns(tmp_path):
+    with pytest.raises(MeasureError):
+        clockmeas.ring_record(tmp_path, 2.4e-6)
+    time, value = square(6e6, 0.5, 6e-6)
+    save(tmp_path, "ring_vdd_1.8.txt", {"time": time, "v(bp)": value, "v(bn)": value})
+    with pytest.raises(MeasureError):
+        clockmeas.ring_record(tmp_path, 2.4e-6)

@@ -172,17 +172,16 @@ def clock(folder, name):
 
 
 def bench_tune(folder, settle, hold, top, stop, vdd):
-    """Lowest and highest period frequency from settle to stop, with VCTRL held low over
-    [settle, hold] and high over [top, stop]; a gap longer than 1.5 of the slower hold's period
-    anywhere in between voids the run."""
+    """Frequencies of the two holds, VCTRL low over [settle, hold] and high over [top, stop].
+    The ends are steady-state figures: the restorers take about 15 periods to settle after a
+    step, and the frequency overshoots by up to 5% meanwhile. A gap longer than 1.5 of the
+    slower hold's period anywhere from settle to stop voids the run."""
     wave = clock(folder, "tune.txt")
     time, value = wave["time"], wave["v(clk)"]
     level = vdd / 2
-    first = 1 / frequency(time, value, level, settle, hold)
-    last = 1 / frequency(time, value, level, top, stop)
-    check_gaps(time, value, level, settle, stop, 1.5 * max(first, last))
-    rates = period_frequencies(time, value, level, settle, stop)
-    return {"fmin_mhz": rates.min() / 1e6, "fmax_mhz": rates.max() / 1e6}
+    ends = (frequency(time, value, level, settle, hold), frequency(time, value, level, top, stop))
+    check_gaps(time, value, level, settle, stop, 1.5 / min(ends))
+    return {"fmin_mhz": min(ends) / 1e6, "fmax_mhz": max(ends) / 1e6}
 
 
 def bench_current(folder, settle, vdd):
@@ -247,49 +246,118 @@ def started(time, value, vdd, release, deadline):
     return int(len(later) > 0)
 
 
-def bench_restorer(folder, release, period, vdd):
+def bench_restorer(folder, release, vdd):
+    """Whether CKP swings rail to rail within three ring periods of EN, and the restorers'
+    and the shorted core's currents over the last ten ring periods."""
     wave = load(pathlib.Path(folder) / "restorer.txt")
-    for column in ("v(ckp)", "i(vrestorer)"):
+    for column in ("v(ckp)", "v(bp)", "v(bn)", "i(vrestorer)", "i(vcore)"):
         if column not in wave:
             raise MeasureError(f"restorer.txt: no column {column}")
     time = wave["time"]
-    stop = release + period * math.floor((time[-1] - release) / period)
-    start = stop - 10 * period
-    if start < release + 3 * period:
-        raise MeasureError("the run is too short for ten whole input periods after start-up")
+    edges = rising_edges(time, wave["v(bp)"] - wave["v(bn)"], 0.0, release, time[-1], least=14)
+    start, stop = edges[-11], edges[-1]
+    period = (stop - start) / 10
     return {"started": started(time, wave["v(ckp)"], vdd, release, release + 3 * period),
-            "current_ua": -average(time, wave["i(vrestorer)"], start, stop) * 1e6}
+            "current_ua": -average(time, wave["i(vrestorer)"], start, stop) * 1e6,
+            "core_ua": -average(time, wave["i(vcore)"], start, stop) * 1e6,
+            "ring_mhz": 1 / period / 1e6}
+
+
+def ring_point(path, start):
+    """Frequency, swing of BP, differential duty and supply current of one ring-alone run,
+    over whole periods of BP - BN from start to the end."""
+    wave = load(path)
+    for column in ("v(bp)", "v(bn)", "i(vdd)"):
+        if column not in wave:
+            raise MeasureError(f"{path}: no column {column}")
+    time = wave["time"]
+    difference = wave["v(bp)"] - wave["v(bn)"]
+    edges = rising_edges(time, difference, 0.0, start, time[-1])
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    return {"f_mhz": frequency(time, difference, 0.0, start, time[-1]) / 1e6,
+            "swing_v": float(np.ptp(wave["v(bp)"][inside])),
+            "duty_pct": duty(time, difference, 0.0, start, time[-1]) * 100,
+            "current_ua": -average(time, wave["i(vdd)"], edges[0], edges[-1]) * 1e6}
+
+
+def ring_record(folder, start):
+    """One row for each ring_*.txt in folder, by file name."""
+    paths = sorted(pathlib.Path(folder).glob("ring_*.txt"))
+    if not paths:
+        raise MeasureError(f"{folder}: no ring_*.txt waveform files")
+    return {path.stem: ring_point(path, start) for path in paths}
+
+
+# window names that each bench needs, in seconds from the start of its run
+WINDOWS = {
+    "tune": ("settle", "hold", "top", "stop"),
+    "current": ("settle_hi", "settle_lo"),
+    "startup": ("period", "enable", "power"),
+    "supply": ("settle",),
+    "duty": ("settle",),
+    "main": ("settle_hi", "settle_lo"),
+    "restorer_start": ("release",),
+}
+
+
+def parse_windows(text, needed):
+    """'name=seconds,...' into a dict holding exactly the names needed."""
+    windows = {}
+    for item in filter(None, (part.strip() for part in text.split(","))):
+        name, equals, value = item.partition("=")
+        if not equals:
+            raise MeasureError(f"window '{item}' is not name=seconds")
+        try:
+            windows[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"window '{item}' has no number of seconds") from None
+    if sorted(windows) != sorted(needed):
+        raise MeasureError(f"windows {', '.join(sorted(windows)) or 'none'} given, {', '.join(needed)} needed")
+    return windows
+
+
+def run_bench(bench, folder, vdd, windows):
+    kind = bench.rsplit("_", 1)[0] if bench.endswith(("_hi", "_lo")) else bench
+    window = parse_windows(windows, WINDOWS[kind])
+    if kind == "tune":
+        return bench_tune(folder, window["settle"], window["hold"], window["top"], window["stop"], vdd)
+    if kind == "current":
+        return bench_current(folder, {"hi": window["settle_hi"], "lo": window["settle_lo"]}, vdd)
+    if kind == "startup":
+        origins = {"low": window["enable"], "high": window["enable"], "power": window["power"]}
+        return bench_startup(folder, window["period"], origins, vdd)
+    if kind == "supply":
+        return bench_supply(folder, window["settle"])
+    if kind == "duty":
+        return bench_duty(folder, window["settle"], vdd)
+    if kind == "main":
+        return bench_main(folder, {"hi": window["settle_hi"], "lo": window["settle_lo"]}, vdd)
+    return bench_restorer(folder, window["release"], vdd)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["tune_hi", "tune_lo", "current", "startup_hi", "startup_lo",
-                                          "supply_hi", "supply_lo", "duty_hi", "duty_lo", "main", "restorer_start"])
+                                          "supply_hi", "supply_lo", "duty_hi", "duty_lo", "main", "restorer_start",
+                                          "ring"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--windows", default="", help="name=seconds,... as the bench's deck sets them")
     options = parser.parse_args(argv)
+    if options.bench == "ring":
+        try:
+            rows = ring_record(options.folder, 2.4e-6)
+        except MeasureError as error:
+            print(f"clockmeas: ring: {error}", file=sys.stderr)
+            return 1
+        print(f"{'run':<18} {'f (MHz)':>8} {'swing (V)':>9} {'duty (%)':>8} {'I (uA)':>7}")
+        for name, row in rows.items():
+            print(f"{name:<18} {row['f_mhz']:8.4g} {row['swing_v']:9.3f} {row['duty_pct']:8.2f} {row['current_ua']:7.3f}")
+        return 0
     if math.isnan(options.vdd):
         parser.error("no supply voltage: give --vdd or set SIGNOFF_VDD")
-    scale = 10 if options.bench.endswith("_lo") else 1
-    folder, vdd = options.folder, options.vdd
-    # Windows in seconds on the high range (ten times longer on the low); they follow the EN,
-    # hold and ramp times in the decks under bench/, and change with them.
     try:
-        if options.bench.startswith("tune"):
-            result = bench_tune(folder, 1.2e-6 * scale, 2.7e-6 * scale, 4.3e-6 * scale, 5.0e-6 * scale, vdd)
-        elif options.bench == "current":
-            result = bench_current(folder, {"hi": 0.8e-6, "lo": 6e-6}, vdd)
-        elif options.bench.startswith("startup"):
-            origins = {"low": 0.2e-6 * scale, "high": 0.2e-6 * scale, "power": 1.45e-6 * scale}
-            result = bench_startup(folder, 1e-7 * scale, origins, vdd)
-        elif options.bench.startswith("supply"):
-            result = bench_supply(folder, 0.8e-6 * scale)
-        elif options.bench.startswith("duty"):
-            result = bench_duty(folder, 0.8e-6 * scale, vdd)
-        elif options.bench == "main":
-            result = bench_main(folder, {"hi": 0.8e-6, "lo": 8e-6}, vdd)
-        else:
-            result = bench_restorer(folder, 1e-6, 1e-7, vdd)
+        result = run_bench(options.bench, options.folder, options.vdd, options.windows)
     except MeasureError as error:
         print(f"clockmeas: {options.bench}: {error}", file=sys.stderr)
         return 1
