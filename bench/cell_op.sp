@@ -25,15 +25,15 @@ set num_threads=1
 * stack has least headroom (both sides carry half the tail).
 op
 echo "operating point of cell B at the balanced point"
-show m.xdut.xring.xb.xnip.msky130_fd_pr__nfet_01v8_lvt m.xdut.xring.xb.xnin.msky130_fd_pr__nfet_01v8_lvt m.xdut.xring.xb.xncas.msky130_fd_pr__nfet_01v8_lvt m.xdut.xring.xb.xnc21.msky130_fd_pr__nfet_01v8_lvt m.xdut.xring.xb.xnr21.msky130_fd_pr__nfet_01v8_lvt : id gm vgs vds vth
-show m.xdut.xring.xb.xpdp.msky130_fd_pr__pfet_01v8 m.xdut.xring.xb.xpdn.msky130_fd_pr__pfet_01v8 m.xdut.xring.xb.xpxp1.msky130_fd_pr__pfet_01v8 m.xdut.xring.xb.xpxn1.msky130_fd_pr__pfet_01v8 : id gm vgs vds vth
+show m.xdut.xring.xb.xnip1.msky130_fd_pr__nfet_01v8_lvt m.xdut.xring.xb.xnc1.msky130_fd_pr__nfet_01v8_lvt m.xdut.xring.xb.xns1.msky130_fd_pr__nfet_01v8 : id gm vgs vds vth
+show m.xdut.xring.xb.xpdp1.msky130_fd_pr__pfet_01v8 m.xdut.xring.xb.xpxp1.msky130_fd_pr__pfet_01v8 : id gm vgs vds vth
 let nbp = v(xdut.bp)
 let nbn = v(xdut.bn)
-let ntail = v(xdut.tailb)
-let nsteer = v(xdut.xring.xb.steer)
-let nvcas = v(xdut.vcas)
-let nvref = v(xdut.vref)
-echo "node voltages: BP $&nbp BN $&nbn TAIL $&ntail STEER $&nsteer VCAS $&nvcas VREF $&nvref"
+let ntail = v(xdut.xring.xb.tail)
+let nmid = v(xdut.xring.xb.mid)
+let nng = v(xdut.ng)
+let nnc = v(xdut.nc)
+echo "node voltages: BP $&nbp BN $&nbn TAIL $&ntail MID $&nmid NG $&nng NC $&nnc"
 
 * 2. Node capacitance of BP at the balanced point: a 1 A test current into BP gives its impedance,
 * and the imaginary part of the admittance at 100 MHz over 2 pi f is the capacitance, Miller
@@ -44,17 +44,17 @@ let cbp = imag(1 / v(xdut.bp)) / (2 * pi * 100e6)
 echo "node capacitance of BP at 100 MHz: $&cbp F"
 alter itest acmag=0
 
-* 3. Loaded ring in steady state: swing of BP and average tail current of cell B.
-save xdut.bp xdut.xring.xb.steer xdut.tailb @m.xdut.xring.xb.xnip.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xring.xb.xnin.msky130_fd_pr__nfet_01v8_lvt[id]
+* 3. Loaded ring in steady state: swing of BP, average tail current of cell B, least headroom.
+save xdut.bp xdut.xring.xb.tail xdut.xring.xb.mid @m.xdut.xring.xb.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xring.xb.xnc2.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 0.1n 4u 0 0.5n uic
 meas tran bp_max max v(xdut.bp) from=2u to=4u
 meas tran bp_min min v(xdut.bp) from=2u to=4u
-let itail = @m.xdut.xring.xb.xnip.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xring.xb.xnin.msky130_fd_pr__nfet_01v8_lvt[id]
+let itail = @m.xdut.xring.xb.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xring.xb.xnc2.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran tail_avg avg itail from=2u to=4u
-meas tran steer_min min v(xdut.xring.xb.steer) from=2u to=4u
-meas tran tail_min min v(xdut.tailb) from=2u to=4u
+meas tran tail_min min v(xdut.xring.xb.tail) from=2u to=4u
+meas tran mid_min min v(xdut.xring.xb.mid) from=2u to=4u
 let swing = bp_max - bp_min
 echo "swing of BP: $&swing V, from $&bp_min to $&bp_max V"
-echo "tail current of cell B, average: $&tail_avg A; least TAIL $&tail_min V, least STEER $&steer_min V"
+echo "tail current of cell B, average: $&tail_avg A; least TAIL $&tail_min V, least MID $&mid_min V"
 .endc
 .end
