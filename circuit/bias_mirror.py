@@ -1,108 +1,197 @@
 #!/usr/bin/env python3
-"""Types out circuit/bias_mirror.spice, a mirror built of repeated unit legs."""
+"""Types out circuit/bias_mirror.spice: the cascoded mirror with its range pre-scaler, and the control converter."""
 import pathlib
+import sys
 
-# leg name, port, units (10 nA each on the high range)
-LEGS = [
-    ("fixed A", "TAILA", 3), ("control A1", "CTLA1", 4), ("control A2", "CTLA2", 4), ("control A3", "CTLA3", 4),
-    ("fixed B", "TAILB", 3), ("control B1", "CTLB1", 4), ("control B2", "CTLB2", 4), ("control B3", "CTLB3", 4),
-    ("restorer A", "RA", 12), ("restorer B", "RB", 12), ("restorer reset A", "SA", 3), ("restorer reset B", "SB", 3),
-    ("buffer starve", "BS", 2),
+# Converter shares, in splitter units of the converter leg (about 5 nA each on the high range).
+# Each tail carries 2 * SINK_STACK times what reaches the PMOS mirror, about 100 nA per unit.
+FIXED_UNITS = 2
+
+# Control pairs: splitter units, then the VCTRL and VREF sides as (lvt units, nfet units).
+# An lvt unit conducts about 21 times an nfet unit at the same gate voltage, so 2 lvt : 1 nfet
+# switches about 0.13 V below VREF and 1 nfet : 2 lvt about 0.13 V above it.
+PAIRS = [
+    ("low", 1, (2, 0), (0, 1)),
+    ("middle", 2, (1, 0), (1, 0)),
+    ("high", 1, (0, 1), (2, 0)),
 ]
-PORTS = "VDD VSS IREF EN RANGE ENB VREF VCAS " + " ".join(port for _, port, _ in LEGS)
 
-# input units added on the low range, so each unit carries IREF/100
-LOW_RANGE_INPUT = 90
+# Series units under the splitters. The converter leg carries about 100 nA / (stack + 1 / splitters).
+CONVERTER_STACK = 4
 
-UNIT = "W=1 L=0.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-CASCODE = "W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58"
-SWITCH = "W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-RANGE_SWITCH = "W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-GATE_SWITCH = "W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+# Series units in the converter diode's sink, a copy of a tail sink at the same current density.
+SINK_STACK = 5
+
+# Series units in the reference stack. They set the range ratio, about 1.75 times the count
+# (6 gives 10.5:1 on the restorer legs, 7 gives about 12:1), and do not move VREF.
+REFERENCE_STACK = 7
+
+# PMOS units of capacitance from VDD to the start-up node.
+START_CAPACITOR = 1
+
+# Output legs, all opened by EN: port, parallel units, series units and the line they copy.
+# A "line" leg of one unit carries about 100 nA on the high range; a "tail" leg of one unit is a
+# tail sink unit on NG and NC, so it carries half a cell's tail and follows VCTRL. n units in
+# series carry 1 / n of that. RA and RB limit the restorers, which must keep up with the ring, so
+# they follow the tail; SA and SB drain the restorers' pull-down mirrors and BS starves the buffer.
+LEGS = [("RA", 1, 2, "tail"), ("RB", 1, 2, "tail"), ("SA", 1, 8, "tail"), ("SB", 1, 8, "tail"), ("BS", 1, 5, "line")]
+
+PORTS = "VDD VSS IREF VCTRL EN RANGE NG NC RA RB SA SB BS ENB"
+
 NFET, LVT, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"
-
-UNIT_NOTE = "unit, 10 nA / 1 nA, IC 0.006 / 0.0006, 0.7 um2 gives 4% sigma leg to leg at 10 units"
-CASCODE_NOTE = "lvt cascode, 15x the unit current at the same gate, small for the line load"
-
-
-def units(prefix, count, drain, gate, source, device, size, note):
-    return [f"X{prefix}{i:02d} {drain} {gate} {source} VSS {device} {size} $ {note}" for i in range(1, count + 1)]
-
-
-def pair(prefix, count, drain, gate, middle, source):
-    """Self-cascode group: count units under count lvt cascodes, one shared middle node."""
-    return (units(f"M{prefix}", count, middle, gate, source, NFET, UNIT, UNIT_NOTE)
-            + units(f"C{prefix}", count, drain, gate, middle, LVT, CASCODE, CASCODE_NOTE))
+KINDS = {
+    "unit": (NFET, "VSS", "W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58", "unit, the tail sink's size"),
+    "sink": (NFET, "VSS", "W=1 L=1.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58", "sink unit, longer than a tail unit"),
+    "lvt": (LVT, "VSS", "W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58", "lvt unit, the tail cascode's size"),
+    "pmos": (PFET, "VDD", "W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58", "PMOS unit, the nfet unit's footprint"),
+    "switch": (NFET, "VSS", "W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42", "minimum switch, no DC drop that matters"),
+    "logic_n": (NFET, "VSS", "W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42", "static logic, L 0.5 for low leakage"),
+    "logic_p": (PFET, "VDD", "W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26", "static logic, L 0.5 for low leakage"),
+}
 
 
-def leg(name, port, count):
-    tag = port.lower()
-    lines = [f"* {name}, {count} units",
-             f"XS{port} {tag}_middle EN {tag}_bottom VSS {NFET} {SWITCH} $ inside the self-cascode, drop under 0.1 mV"]
-    lines += units(f"M{port}", count, f"{tag}_bottom", "IREF", "VSS", NFET, UNIT, UNIT_NOTE)
-    lines += units(f"C{port}", count, port, "IREF", f"{tag}_middle", LVT, CASCODE, CASCODE_NOTE)
-    return lines + [""]
+class Netlist:
+    def __init__(self):
+        self.lines = []
+
+    def add(self, text=""):
+        self.lines.append(text)
+
+    def device(self, name, drain, gate, source, kind, note=None):
+        model, bulk, geometry, default_note = KINDS[kind]
+        self.add(f"X{name} {drain} {gate} {source} {bulk} {model} {geometry} $ {note or default_note}")
+
+    def stack(self, name, count, top, gate, bottom, kind, note=None):
+        """Series units on one gate, which act as one device of count times the length."""
+        nodes = [top] + [f"{name.lower()}_{i}" for i in range(1, count)] + [bottom]
+        for i in range(count):
+            self.device(f"{name}{i + 1}", nodes[i], gate, nodes[i + 1], kind, note)
+
+    def self_cascode(self, name, drain, gate, source):
+        """Unit under an lvt unit on the same gate; the middle node settles near 3 UT."""
+        middle = f"{name.lower()}_middle"
+        self.device(f"{name}M", middle, gate, source, "unit")
+        self.device(f"{name}C", drain, gate, middle, "lvt")
 
 
 def netlist():
-    lines = [
-        "* Generated by circuit/bias_mirror.py from its leg table; edit the script, not this file.",
-        f".subckt bias_mirror {PORTS}",
-        "",
-        "* control inverters",
-        f"XPRANGE low_range RANGE VDD VDD {PFET} W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static logic, L=0.5 for low leakage",
-        f"XNRANGE low_range RANGE VSS VSS {NFET} W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic, L=0.5 for low leakage",
-        f"XPENABLE ENB EN VDD VDD {PFET} W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static logic, L=0.5 for low leakage",
-        f"XNENABLE ENB EN VSS VSS {NFET} W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic, L=0.5 for low leakage",
-        "",
-        "* Every unit is a self-cascode pair on the IREF line: a W=1 L=0.7 nfet under an lvt W=0.5 L=0.5",
-        "* cascode with the same gate. The lower threshold of the lvt device puts the middle node near",
-        "* 75 mV, so a leg holds its current down to a drain of 0.3 V. We keep the units small because",
-        "* only IREF charges the line at power-up. About 0.3 pF on the high range settles in 1.5 us.",
-        "",
-        "* input, always on",
-    ]
-    lines += pair("INA", 10, "IREF", "IREF", "input_middle", "VSS")
-    lines += [
-        "",
-        "* input, low range only",
-        "* These units join the IREF line only on the low range, so the high-range line stays small.",
-        "* On the high range their gates are grounded and their drains opened, which also keeps their",
-        "* junctions off the line.",
-        f"XGINB low_gate low_range IREF VSS {NFET} {GATE_SWITCH} $ gate switch, carries no DC current",
-        f"XPINB low_gate RANGE VSS VSS {NFET} {GATE_SWITCH} $ grounds the gates on the high range",
-        f"XDINB extra_drain low_range IREF VSS {NFET} {SWITCH} $ 90 nA, above the cascodes so its drop does not matter",
-    ]
-    lines += pair("INB", LOW_RANGE_INPUT, "extra_drain", "low_gate", "extra_middle", "VSS")
-    lines.append("")
-    for name, port, count in LEGS:
-        lines += leg(name, port, count)
-    lines += [
-        "* reference bias, 30 nA on both ranges",
-        "* Three units on the high range, thirty on the low range, so VREF and VCAS do not move with",
-        "* RANGE. It is 30 nA because the reference gates in the delay cells (about 40 fF) and the",
-        "* diodes must settle within a microsecond of power-up. It has no EN switch, so VREF and VCAS",
-        "* stay biased while the IP is disabled.",
-        f"XSBH bias_high_source RANGE VSS VSS {NFET} {RANGE_SWITCH} $ range select",
-    ]
-    lines += pair("BH", 3, "pmos_gate", "IREF", "bias_high_middle", "bias_high_source")
-    lines += [f"XSBL bias_low_source low_range VSS VSS {NFET} {RANGE_SWITCH} $ range select"]
-    lines += pair("BL", 30, "pmos_gate", "low_gate", "bias_low_middle", "bias_low_source")
-    lines += [
-        "",
-        "* PMOS mirror, 1:1",
-        f"XPBIAS pmos_gate pmos_gate VDD VDD {PFET} W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 nA, IC 0.05; L=2 keeps its gate small for power-up",
-        f"XPOUT VCAS pmos_gate VDD VDD {PFET} W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 nA into the diode stack, at least 0.25 V across it at slow",
-        "",
-        "* VCAS and VREF diodes",
-        "* VREF sits near 0.6 V and VCAS near 1.25 V at tt. VCAS keeps the control cascodes in the",
-        "* cells above the control pairs' sources with VCTRL at 1.0 V.",
-        f"XNCAS VCAS VCAS VREF VSS {NFET} W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 30 nA, IC 0.2",
-        f"XNREF VREF VREF VSS VSS {NFET} W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 30 nA, IC 0.4, 4 um2 of gate for a fast start",
-    ]
-    lines += ["", ".ends bias_mirror"]
-    return "\n".join(lines) + "\n"
+    net = Netlist()
+    net.add("* Generated by circuit/bias_mirror.py from the tables at its top; edit the script, not this file.")
+    net.add(f".subckt bias_mirror {PORTS}")
+    net.add()
+
+    net.add("* control inverters")
+    net.device("PENABLE", "ENB", "EN", "VDD", "logic_p")
+    net.device("NENABLE", "ENB", "EN", "VSS", "logic_n")
+    net.device("PRANGE", "low_range", "RANGE", "VDD", "logic_p")
+    net.device("NRANGE", "low_range", "RANGE", "VSS", "logic_n")
+    net.add()
+
+    net.add("* input, 100 nA a unit on both ranges")
+    net.add("* VREF is built on this line, so the line never changes with RANGE.")
+    net.self_cascode("IN", "IREF", "IREF", "VSS")
+    net.add()
+
+    net.add("* reference and low-range input")
+    net.add("* The stack sinks IREF / REFERENCE_STACK. The follower and the VREF diode share it equally. The")
+    net.add("* diode is three of the follower's lvt units in series, so VREF sits about 50 mV above the input")
+    net.add("* line at any current, which puts the middle of the tuning curve near VCTRL = 0.6 V. The PMOS")
+    net.add("* diode carries the follower's half, and its copy feeds the low-range input.")
+    net.stack("REFSTACK", REFERENCE_STACK, "reference_source", "IREF", "VSS", "unit")
+    net.device("REFFOLLOW", "reference_pmos", "IREF", "reference_source", "lvt")
+    net.stack("REFDIODE", 3, "vref", "vref", "reference_source", "lvt", "lvt unit, three in series")
+    net.stack("REFPD", 2, "reference_pmos", "reference_pmos", "VDD", "pmos", "PMOS unit, two in series for low DIBL")
+    net.stack("REFPV", 2, "vref", "reference_pmos", "VDD", "pmos")
+    net.stack("REFPL", 2, "low_feed", "reference_pmos", "VDD", "pmos")
+    net.device("SLOWFEED", "low_input", "low_range", "low_feed", "switch")
+    net.self_cascode("LOW", "low_input", "low_input", "VSS")
+    net.add()
+
+    net.add("* output line")
+    net.device("SLINEHIGH", "line", "RANGE", "IREF", "switch", "minimum switch, gate line only")
+    net.device("SLINELOW", "line", "low_range", "low_input", "switch", "minimum switch, gate line only")
+    net.add()
+
+    net.add("* restorer and buffer legs")
+    for port, count, series, copies in LEGS:
+        tag = port.lower()
+        net.device(f"S{port}", port, "EN", f"{tag}_drain", "switch")
+        for i in range(count):
+            if copies == "tail":
+                top = f"{tag}_{i + 1}_stack"
+                net.stack(f"{port}{i + 1}S", series, top, "NG", "VSS", "unit",
+                          f"tail sink unit, {series} in series for 1/{series} of its current")
+                net.device(f"{port}{i + 1}C", f"{tag}_drain", "NC", top, "lvt", "lvt unit, the tail cascode")
+            elif series == 1:
+                net.self_cascode(f"{port}{i + 1}", f"{tag}_drain", "line", "VSS")
+            else:
+                top = f"{tag}_{i + 1}_stack"
+                net.stack(f"{port}{i + 1}S", series, top, "line", "VSS", "unit",
+                          f"unit, {series} in series for 1/{series} of the line current")
+                net.device(f"{port}{i + 1}C", f"{tag}_drain", "line", top, "lvt")
+    net.add()
+
+    net.add("* converter leg")
+    net.add("* The splitters share the line and the top of the stack, so the leg divides among them by unit")
+    net.add("* count whatever their drains do, as long as each keeps about 3 UT.")
+    net.stack("CONVSTACK", CONVERTER_STACK, "split", "line", "VSS", "unit")
+    for i in range(FIXED_UNITS):
+        net.device(f"SPLITFIXED{i + 1}", "fixed_drain", "line", "split", "unit")
+    net.device("CASFIXED", "pmos_gate", "vref", "fixed_drain", "lvt")
+    for name, units, _, _ in PAIRS:
+        for i in range(units):
+            net.device(f"SPLIT{name.upper()}{i + 1}", f"pair_{name}", "line", "split", "unit")
+    net.add()
+
+    net.add("* control pairs")
+    net.add("* The VCTRL sides steer into the PMOS diode and the VREF sides into VDD. Both drains move with")
+    net.add("* VDD, so the split does not.")
+    for name, _, control, reference in PAIRS:
+        source = f"pair_{name}"
+        for side, gate, drain, (lvt_count, nfet_count) in (("C", "VCTRL", "pmos_gate", control),
+                                                            ("R", "vref", "VDD", reference)):
+            for i in range(lvt_count):
+                net.device(f"P{name.upper()}{side}L{i + 1}", drain, gate, source, "lvt")
+            for i in range(nfet_count):
+                net.device(f"P{name.upper()}{side}N{i + 1}", drain, gate, source, "unit")
+    net.add()
+
+    net.add("* PMOS mirror")
+    net.stack("PMIN", 2, "pmos_gate", "pmos_gate", "VDD", "pmos", "PMOS unit, two in series for low DIBL")
+    net.stack("PMNG", 2, "NG", "pmos_gate", "VDD", "pmos", "PMOS unit, two in series for low DIBL")
+    net.stack("PMNC", 2, "NC", "pmos_gate", "VDD", "pmos", "PMOS unit, two in series for low DIBL")
+    net.add()
+
+    net.add("* converter diode")
+    net.add("* The lvt diode on the sink sets NG. The nfet diode beside it carries the same current and")
+    net.add("* lifts NC one diode-to-follower step above that, which holds the tail's middle node near 6 UT")
+    net.add("* at every corner and control voltage.")
+    net.add("* Its units are L 1.15 against the tail's L 1, which lifts every tail by 4% (540 to 561 nA at")
+    net.add("* the top, tt) to make up for the wiring of the drawn cell.")
+    net.stack("SINK", SINK_STACK, "sink_top", "NG", "VSS", "sink")
+    net.device("DIODENG", "NG", "NG", "sink_top", "lvt")
+    net.device("DIODENC", "NC", "NC", "sink_top", "unit")
+    net.add()
+
+    net.add("* start-up")
+    net.add("* At power-up both PMOS gates follow VDD and NG starts at zero, and the converter's few")
+    net.add("* nanoamperes would need tens of microseconds to charge them. While NG is low the sense device")
+    net.add("* is off and startup is high: one kick pulls the mirror's PMOS gate down, so its copies charge NG")
+    net.add("* and NC at microamperes, and the other speeds up the reference. Both let go once NG passes the")
+    net.add("* sense threshold. Their leakage adds about 0.5% to the low-range tail at the fast corner.")
+    net.stack("REFPS", 4, "startup", "reference_pmos", "VDD", "pmos", "PMOS unit, four in series for half the diode current")
+    net.device("STARTSENSE", "startup", "NG", "VSS", "lvt")
+    net.add("* The capacitor lifts startup with a fast VDD ramp, before the reference copy conducts.")
+    for i in range(START_CAPACITOR):
+        net.device(f"CAPSTART{i + 1}", "VDD", "startup", "VDD", "pmos")
+    net.device("KICKMIRROR", "pmos_gate", "startup", "VSS", "unit")
+    net.device("KICKREFERENCE", "reference_source", "startup", "VSS", "unit")
+    net.add()
+
+    net.add(".ends bias_mirror")
+    return "\n".join(net.lines) + "\n"
 
 
 if __name__ == "__main__":
-    pathlib.Path(__file__).with_suffix(".spice").write_text(netlist())
+    target = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).with_suffix(".spice")
+    target.write_text(netlist())
