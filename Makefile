@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check-netlists unit sim cell-op test pending clean
+.PHONY: all netlists check-netlists unit sim cell-op ring current crossings layout layout-png test pending clean
 
 all: netlists
 
@@ -24,6 +24,22 @@ unit:
 sim: netlists
 	signoff sim signoff/aon_vco.toml main --corner tt
 	signoff sim signoff/aon_vco.toml current --corner tt
+
+# layout
+# Magic exits 0 even when the script fails, so the cell file itself is the test.
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := delay_cell bias_mirror
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl layout/common.tcl circuit/%.spice
+	@mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	@test -f $@ || { tail -20 build/layout/$*.log; echo "layout: $* was not written"; exit 1; }
+
+# Pictures for the docs, from the built GDS with KLayout's Python.
+layout-png: layout
+	for cell in $(LAYOUT_CELLS); do $${PYTHON_EXE:-python3} layout/render.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # Operating point, node capacitance, swing and tail current of delay cell B in the whole IP, at the
 # typical corner (tt, 27 C, 1.8 V) and the slow corner (ss, 0 C, 1.62 V). A record for the design
@@ -47,7 +63,43 @@ cell-op: netlists
 	  grep -E "^(node capacitance|swing of BP|tail current)" build/cell_op/$$name.log; \
 	done
 
-test: check-netlists unit
+# The ring alone on ideal cascoded tails (bench/ring.sp): frequency, swing, differential duty
+# and current over VDD and the tail capacitor at tt, slow and fast, then the differential duty
+# at 1.8 V over 20 mismatch draws at tt. A design record, not a sign-off run.
+RING_CORNERS := tt slow fast
+RING_SEEDS := $(shell seq 1 20)
+ring:
+	@mkdir -p build/ring
+	@run() { folder=build/ring/$$1; mkdir -p $$folder; \
+	  { echo "* ring alone at $$2 $$3"; $(PYTHON) tools/corner.py $$2 $$3 || exit 1; \
+	    echo ".include $(CURDIR)/circuit/delay_cell.spice"; tail -n +2 bench/ring.sp; } > $$folder/ring.sp || return 1; \
+	  (cd $$folder && rm -f ring_*.txt && ngspice -b ring.sp > ring.log 2>&1) || { echo "ring: ngspice failed in $$folder"; return 1; }; \
+	  if grep -q -i "error" $$folder/ring.log; then grep -i error $$folder/ring.log; echo "ring: errors in $$folder"; return 1; fi; }; \
+	for corner in $(RING_CORNERS); do \
+	  run $$corner $$corner || exit 1; echo "== $$corner"; $(PYTHON) tools/clockmeas.py ring --folder build/ring/$$corner || exit 1; \
+	done; \
+	echo "== tt, mismatch draws at 1.8 V"; \
+	for seed in $(RING_SEEDS); do \
+	  run mismatch_$$seed tt "--seed $$seed" || exit 1; \
+	  $(PYTHON) tools/clockmeas.py ring --folder build/ring/mismatch_$$seed | sed -n "s/^ring_vdd_1.8 /seed $$seed /p"; \
+	done
+
+# Current by block (bench/blocks.sp) at the top and bottom of both ranges, tt, schematic.
+current: netlists
+	@mkdir -p build/blocks
+	@{ $(PYTHON) tools/corner.py tt || exit 1; echo ".option method=gear"; \
+	  for cell in bias_mirror delay_cell level_restorer output_buffer vco_ring; do echo ".include $(CURDIR)/circuit/$$cell.spice"; done; \
+	  cat bench/blocks.sp; } > build/blocks/blocks.sp
+	@(cd build/blocks && ngspice -b blocks.sp > blocks.log 2>&1) || { echo "blocks: ngspice failed"; exit 1; }
+	@if grep -q -i "error" build/blocks/blocks.log; then grep -i error build/blocks/blocks.log; echo "blocks: errors"; exit 1; fi
+	@grep "^blocks" build/blocks/blocks.log
+
+# Whole-IP benches at the crossing corners (ss and ff at 70 C with 1.62 V, sf, fs, and R and C
+# against the transistor corner), schematic. A design record, not a sign-off run.
+crossings: netlists
+	$(PYTHON) tools/crossings.py
+
+test: check-netlists unit layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

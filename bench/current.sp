@@ -10,7 +10,7 @@ save v(clk) i(vdd)
 foreach level 0.2 0.6 1.0
   alterparam control=$level
   reset
-  tran 0.1n 1.6u 0 0.5n
+  tran 0.1n 2.2u 0 0.5n
   wrdata current_hi_{$level}.txt v(clk) i(vdd)
 end
 alterparam range_level=0
@@ -18,7 +18,7 @@ alterparam en_time=2u
 foreach level 0.2 0.6 1.0
   alterparam control=$level
   reset
-  tran 1n 14u 0 5n
+  tran 1n 28u 0 5n
   wrdata current_lo_{$level}.txt v(clk) i(vdd)
 end
 .endc

@@ -10,7 +10,7 @@ save v(clk)
 foreach level 0.2 1.0
   alterparam control=$level
   reset
-  tran 0.1n 2.4u 0 0.5n
+  tran 0.1n 2.6u 0 0.5n
   wrdata duty_{$level}.txt v(clk)
 end
 .endc

@@ -10,7 +10,7 @@ save v(clk)
 foreach level 0.2 1.0
   alterparam control=$level
   reset
-  tran 1.0n 24u 0 5.0n
+  tran 1.0n 28u 0 5.0n
   wrdata duty_{$level}.txt v(clk)
 end
 .endc

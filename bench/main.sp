@@ -7,12 +7,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk)
-tran 0.1n 2.4u 0 0.5n
+tran 0.1n 2.6u 0 0.5n
 wrdata main_hi.txt v(clk)
 alterparam range_level=0
 alterparam en_time=2u
 reset
-tran 1n 24u 0 5n
+tran 1n 28u 0 5n
 wrdata main_lo.txt v(clk)
 .endc
 .end

@@ -10,7 +10,7 @@ save v(clk)
 foreach level 1.62 1.8 1.98
   alterparam supply=$level
   reset
-  tran 0.1n 1.6u 0 0.5n
+  tran 0.1n 2.6u 0 0.5n
   wrdata supply_{$level}.txt v(clk)
 end
 .endc

@@ -10,7 +10,7 @@ save v(clk)
 foreach level 1.62 1.8 1.98
   alterparam supply=$level
   reset
-  tran 1.0n 16u 0 5.0n
+  tran 1.0n 28u 0 5.0n
   wrdata supply_{$level}.txt v(clk)
 end
 .endc

@@ -7,7 +7,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk)
-tran 0.1n 5u 0 0.5n
+tran 0.1n 6.5u 0 0.5n
 wrdata tune.txt v(clk)
 .endc
 .end

@@ -7,7 +7,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk)
-tran 1.0n 50u 0 5.0n
+tran 1.0n 65u 0 5.0n
 wrdata tune.txt v(clk)
 .endc
 .end
