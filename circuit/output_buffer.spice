@@ -2,7 +2,7 @@
 .subckt output_buffer VDD VSS CKP CKN BS EN CLK
 
 * bias
-XPBD1 diode1 BS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four-unit stack on the 2 u leg, one unit then gives 10 to 19 u
+XPBD1 diode1 BS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four-unit stack on the 20 nA BS leg, so one unit gives 0.1 to 0.19 uA
 XPBD2 diode2 BS diode1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack unit
 XPBD3 diode3 BS diode2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack unit
 XPBD4 BS BS diode3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack unit, short L keeps BS near 5 fF
@@ -11,27 +11,28 @@ XPENI enable_b EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 a
 XNENI enable_b EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 
 * sense pair
-* Each sense node rises once its input falls below the level where the lvt device sinks the header
-* current (about 0.5 V). That level is below the CKP/CKN crossing at every corner, so the two sides
-* never trip together. The headers run from clk_b and CLK, so a side draws current only while armed.
-XPHS head_set BS clk_b VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, 0.1 to 0.19 uA, sets the sense slope
-XPXS sense_set sense_reset head_set VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while CKP is low
+* One header feeds both sense nodes through a PMOS pair on CKN and CKP, so only the side with the
+* lower input gets its current. That side rises once its input also falls below the level where
+* the lvt device sinks the header current (about 0.5 V). A header per side put their mismatch
+* straight into the duty (sigma 4.7% over 20 draws on ideal inputs, 0.8% shared). Current flows
+* only while an input moves, so the header needs no arming.
+XPHEAD steer BS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, 0.1 to 0.19 uA, sets the sense slope
+XPSS sense_set CKN steer VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for input load
 XNIS sense_set CKN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for input load, lvt for a low trip level
-XPHR head_reset BS CLK VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XPHS
-XPXR sense_reset sense_set head_reset VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XPXS
+XPSR sense_reset CKP steer VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XPSS
 XNIR sense_reset CKP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XNIS
 
 * set pulse
 XPPS1 pulse_set BS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two units, restore within 15 ns at 20 MHz
 XPPS2 pulse_set BS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ header unit
 XPHOLDS pulse_set EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the node while the headers are off
-XNPS pulse_set sense_set foot_clk VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fall speeds up tenfold per 90 mV of sense
+XNPS pulse_set sense_set foot_clk VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt for an early trip on the sense slope, W 0.84 L 0.3 for a matched one
 
 * reset pulse
 XPPR1 pulse_reset BS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XPPS1
 XPPR2 pulse_reset BS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ header unit
 XPHOLDR pulse_reset EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XPHOLDS
-XNPR pulse_reset sense_reset foot_clkb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XNPS
+XNPR pulse_reset sense_reset foot_clkb VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XNPS
 
 * latch
 * CLK and clk_b are pulled down through an input and a sense node rather than through the pulses.
