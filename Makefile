@@ -84,7 +84,7 @@ ring:
 	  $(PYTHON) tools/clockmeas.py ring --folder build/ring/mismatch_$$seed | sed -n "s/^ring_vdd_1.8 /seed $$seed /p"; \
 	done
 
-# Current by block (bench/blocks.sp) at the top and bottom of both ranges, tt, schematic.
+# Current by block (bench/blocks.sp) at the top of both ranges, tt, schematic.
 current: netlists
 	@mkdir -p build/blocks
 	@{ $(PYTHON) tools/corner.py tt || exit 1; echo ".option method=gear"; \

@@ -1,4 +1,4 @@
-* aon_vco current by block: the top level with one supply a block, at the top and bottom of the span
+* aon_vco current by block: the top level with one supply a block, at the top of the span on both ranges
 * The corner header comes first (tools/corner.py); the blocks' schematics are included after it.
 * Each block's current is averaged over ten CLK periods, from the 15th to the 25th rising edge
 * after EN, so no part period enters the average. IREF has its own supply and is not counted.
@@ -42,7 +42,7 @@ foreach range 1 0
   else
     alterparam range_level=0
   end
-  foreach level 0.2 1.0
+  foreach level 1.0
     alterparam control=$level
     reset
     if $range = 1
