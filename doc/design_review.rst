@@ -1,10 +1,13 @@
 Design review of the aon_vco plan
 =================================
 
-The plan went through two design reviews, made by reading and by hand calculation against the
-kit's model cards. The first gave R1 to R13 and the second S1 and S2. Each row names the
-failing case, how serious it is, what the design does about it, and the bench or run that
-covers it. Rows marked *open* are in ``signoff/pending`` or in the design notes.
+The plan went through three design reviews, made by reading and by hand calculation against the
+kit's model cards. The first gave R1 to R13 and the second S1 and S2. The third read the
+revision of the plan that followed the first cut (a defined tail, the converter in the bias
+block, duty under mismatch, the current budget) and gave D1 to D4. Each row names the failing
+case, how serious it is, what the design does about it, and the bench or run that covers it.
+Rows marked *open* are in ``signoff/pending`` or in the design notes. Figures are from the
+whole IP with the delay cell and bias block extracted unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -19,55 +22,52 @@ covers it. Rows marked *open* are in ``signoff/pending`` or in the design notes.
      - High range, fast end: a full diode-drop swing and a net pull-down of only (1 - k) I_T
        would need far more tail current than the plan allowed for 18 MHz.
      - serious
-     - The clamp by bleed sinks was dropped (S1) and the swing is budgeted up to a full PMOS
-       diode drop with L = 0.25 um loads; the tails were sized from loaded-ring runs. Measured
-       at tt (cell operating-point run): node capacitance of BP 9.4 fF, over the planned 5 fF;
-       swing 0.21 V; tail 93 nA at VCTRL 0.6 V. The swing is not set by anything but the time
-       in a half period, which makes the frequency move with supply and temperature (open).
-     - tune_hi, tune_lo, main, supply_*; ``make cell-op`` (design notes, operating points)
+     - The cell has no control pull-down at all: VCTRL sets the whole tail in the bias block,
+       and a MIM capacitor on the tail fixes where the swing ends. Measured at tt (``make
+       cell-op``, schematic): BP node 34.7 fF, swing 0.32 V, 380 nA a tail at VCTRL 0.6 V.
+       The top of the high range needs 561 nA a tail, and the ring draws about 1.1 uA there.
+     - tune_hi, tune_lo, main, current; ``make cell-op``, ``make ring``
    * - R2
      - Every corner, VCTRL = 0.2 V: a control current gated directly by VCTRL is near zero, so
        the ring rests or the tuning sits in a 100 mV window.
      - serious
-     - VCTRL never gates a device against VSS. A fixed tail leg keeps every cell running, and
-       three lvt pairs, whose switching points are spread by unit-count ratios of 1:16, 1:1
-       and 16:1 around one VREF, steer a bounded control current into the tail. The pairs
-       move the frequency from about 0.35 to 0.85 V; within 0.15 V of either end of the span
-       the curve is flatter (open).
+     - VCTRL never gates a device against VSS. A fixed share of two units keeps every cell
+       running, and three pairs of one, two and one units, whose switching points are spread
+       by unit-count ratios around one VREF, steer the rest. The tail moves from 180 to 561 nA
+       between VCTRL 0.4 and 0.8 V and is flat within 0.2 V of either end of the span
+       (bench/bias.sp at tt, schematic).
      - tune_hi and tune_lo ramp the whole span and fail on a missing edge; startup at both ends
    * - R3
      - A series PMOS tail under the cross-coupled pair needs a large size ratio and leaves the
        pair unable to latch at equal sizes.
      - serious
-     - No series tail. Measured too: a tail-limited second pair stalled the ring. The pair is
-       two units of the diode's size, so the pair-to-diode ratio is exactly 2 in every model
-       bin; the cell current, and with it the pair's current, is what VCTRL sets.
+     - No series tail. The cross-coupled pair is four units and the diode two, all W 2 L 0.5,
+       so the ratio is exactly 2 as a count; the cell current is what VCTRL sets.
      - tune_hi, tune_lo; ``make cell-op`` at tt and slow
    * - R4
      - A weak inverter cannot be flipped by a 0.25 uA restorer, and a slow class-A edge moves
        the duty by several percent.
      - serious
-     - Push-pull restorer output (mirrored pull-up and pull-down, two units each, 120 nA cap
-       on the high range). Each restorer drives two minimum gates of the buffer's sense and
-       latch. At tt CKP reaches both rails within one 100 ns input period; the 5% edge budget
-       is not met at the top of the high range, and under mismatch the restorers cannot follow
-       the ring's skewed half periods at VCTRL 1.0 V (open).
+     - Push-pull restorer output: two mirrored pull-up units and three pull-down units on a
+       limit leg that follows the tail (137 nA at the top of the high range). CLK's edges
+       come from the falls of CKP and CKN only, so the slow rise does not enter the duty.
+       Duty holds at every corner (48.9 to 53.6%); under mismatch it does not (D2, open).
      - duty_hi, duty_lo, main_swing
    * - R5
      - Slow corner: a self-biased loop of standard devices needs about 1.6 V and collapses at
        1.62 V.
      - serious
-     - The restorer is not a self-biased loop. It is a standard-nfet pair on a range-switched
-       ILIM leg, so its current is the leg's at every corner; its start from zero current is
-       still tested. That the specification names a self-biased amplifier is a listed
-       deviation in ``signoff/pending``.
-     - restorer_start at every corner
+     - The restorer's core is self-biased, but only above its limit leg: two lvt tail halves,
+       each gated from one of its own load nodes, sit between the pair and the leg, so the
+       loop never has to carry the whole supply (D1).
+     - restorer_start at every corner and crossing
    * - R6
      - Low range: crowbar and inner-node charge were missing from the budget, and the restorer
        current did not scale by ten.
      - serious
-     - Every leg scales by ten with RANGE, and the first inverters are starved from the mirror.
-     - current (current_hi, current_lo, current_lo_stretch)
+     - Every leg hangs from one line that RANGE moves to a reference 12.3 times smaller, so
+       every current scales together, the buffer's starve leg too.
+     - current (current_hi, current_lo, current_lo_stretch); ``make current``
    * - R7
      - EN also switched the control legs, so bias nodes drifted while disabled and start-up
        from the balanced point exceeded 20 periods.
@@ -86,10 +86,13 @@ covers it. Rows marked *open* are in ``signoff/pending`` or in the design notes.
      - Supply row: an uncascoded control drain moves with VDD and the frequency leverage
        breaks 5%.
      - moderate
-     - The control pairs steer through an lvt cascode on VCAS, and the mirror legs are
-       self-cascoded. Measured: the cascode sits in triode (VDS 9 mV at tt, 0.2 mV at slow)
-       because the pair's common source is above its source node, so it shields nothing (open).
-     - supply_hi, supply_lo; ``make cell-op``
+     - Closed. The control pairs left the cell. The tail is a sink unit under an lvt cascode,
+       both on gate lines from the converter's diodes, and only the pair's sources, the sink
+       and the MIM touch the tail. At a 0.3 V tail the sink keeps 6.1 to 6.6 UT and the
+       cascode 3.9 to 6.5 UT at tt, slow and fast (bench/bias.sp); in the ring at slow the
+       cascode drops to 3.3 UT at the lowest point of the tail (``make cell-op``). The tail
+       current moves 0.3 to 0.7% over VDD.
+     - supply_hi, supply_lo; bench/bias.sp; ``make cell-op``
    * - R10
      - Model at 0.6 V: coarse, linearly interpolated tables miss by 3.8%.
      - moderate
@@ -99,8 +102,9 @@ covers it. Rows marked *open* are in ``signoff/pending`` or in the design notes.
    * - R11
      - Slow corner: loads at L >= 0.5 um leave the tail without headroom.
      - moderate
-     - Loads at L = 0.25 um. At slow the pair keeps 0.53 V and the control pairs 0.26 V
-       across them (cell operating-point run).
+     - Loads at L = 0.5 um after all, for matching. At slow the tail sits at 0.24 V at the
+       balanced point and falls to 0.21 V in the swing, the sink keeps 0.15 V and the
+       cascode 0.09 V (``make cell-op``, schematic).
      - tune_* and startup_* at slow; ``make cell-op``
    * - R12
      - Fast corner, top of the span: PMOS mirror mismatch moves the duty.
@@ -110,25 +114,62 @@ covers it. Rows marked *open* are in ``signoff/pending`` or in the design notes.
    * - R13
      - The restorer's input range was stated as 0.6 to 1.4 V, while ring nodes reach VDD.
      - moderate
-     - The restorer bench drives the ring's measured levels (VDD - 0.5 V to VDD - 0.05 V).
+     - The restorer bench drives the restorers from the ring itself, at VCTRL 0.6 V.
      - restorer_start
    * - S1
      - Bleed sinks cannot clamp the swing: the cross-coupled device on the high side sources
        R times the tail against a small bleed, so the node rises to VDD and the swing is a full
        diode drop.
      - serious
-     - Held for the plan; fixed. The bleeds were dropped and the full swing was budgeted
-       (R1). Swing, flipping and tail current were measured on a loaded ring before the other
-       blocks were sized, and are recorded for the finished cell by ``make cell-op``. The high
-       range draws 2.22 uA at tt, under 3 uA.
-     - loaded-ring runs in the design notes; tune_*, current
+     - Held for the plan; fixed. The bleeds were dropped. In revision 2 the swing ends where
+       the tail capacitor stops the pair's common source, so it no longer depends on VDD. The
+       high range draws 2.98 uA at tt at the top of its span, under 3 uA.
+     - ``make ring``, ``make cell-op``; tune_*, current
    * - S2
      - Nothing makes the tuning and current benches use the extracted delay cell and mirror,
        so a schematic would pass where the layout misses.
      - serious
-     - Held for the plan; not built yet. No block is drawn. The rule stands in the pending
-       rows of the two layouts: when delay_cell and bias_mirror are drawn, their netlists
-       extracted in the same run replace the schematics in the configuration's cell list, so
-       that the tune, current and model benches simulate the extraction and fail if it is
-       missing.
-     - delay_cell and bias_mirror layouts (pending)
+     - Closed. delay_cell and bias_mirror are drawn, and their ``layout`` keys in the
+       configuration make every bench simulate the extraction made in the same run. Each
+       block also has its own configuration whose row simulates it extracted among the
+       other blocks' schematics.
+     - every bench of signoff/aon_vco.toml; signoff/delay_cell.toml (tune_hi_max),
+       signoff/bias_mirror.toml (current_hi)
+   * - D1
+     - ss, 1.62 V, 0 C: a self-biased restorer limited only at the fast corner runs at its own
+       current, which falls about 240-fold from tt, and CLK stops at 12.5 MHz.
+     - serious
+     - The limit leg sets the current at every corner. With the leg shorted, the core draws
+       13.3 uA at slow, 77.7 uA at tt and 210 uA at fast against a leg of about 90 nA at
+       VCTRL 0.6 V; through the leg both restorers draw 0.40, 0.59 and 1.05 uA.
+     - restorer_start at tt, slow and fast (it prints the shorted core's current) and at the
+       six crossings (``make crossings``)
+   * - D2
+     - tt, 20 mismatch draws: restorer offset moves the CLK edges, and unit-sized restorers
+       put one draw in five outside 45 to 55%.
+     - serious
+     - Open. The ring alone meets its share (47.1 to 52.8%, sigma 1.58%, ``make ring``), and
+       the buffer's shared header took its own sigma from 4.7 to 0.75%. The restorers do not:
+       9 of 20 draws give no CLK on the high range and 11 of 20 on the low range, and the rest
+       spread from 15 to 92%. Ten attempts on the restorer are in the design notes; the one
+       that lost only 1 draw stopped at the fs and sf crossings. A divide-by-two would need
+       about 4.5 uA.
+     - duty_hi_mismatch, duty_lo_mismatch (pending)
+   * - D3
+     - ss, 70 C, 1.62 V, top of the span: the ring is slowest at this crossing, which the
+       paired corners leave out.
+     - moderate
+     - The sign-off corners run the tuning rows at 0, 27 and 70 C, so slow at 70 C is this
+       case. With both blocks drawn the top is 12.59 MHz there (12.6 at fast and 70 C) and
+       1.256 MHz on the low range, against 12.5 and 1.25. The tt span is 5.0 to 13.9 MHz and
+       0.49 to 1.45 MHz. The other crossings run on the schematic by ``make crossings``.
+     - tune_hi_max, tune_lo_max at 70 C; ``make crossings``
+   * - D4
+     - Low range, VCTRL 0.2 V, EN rising: if EN opens the legs that feed the converter, the
+       gate lines discharge while disabled and start-up takes 6 to 20 us.
+     - moderate
+     - EN opens only the restorer and buffer legs. The converter, the tail gate lines and the
+       tails stay biased while EN is low (bench/bias.sp: the tail current is the same with EN
+       low and high), and the preset holds the ring. Start-up takes at most 14.1 periods on
+       the high range (slow, power-up) and 1.3 periods on the low range.
+     - startup_hi, startup_lo (EN at both ends of the span and power-up)

@@ -3,30 +3,33 @@
 aon_vco is an always-on clock for the sleep domain of an inference accelerator, in SKY130. It
 keeps the wake timer and the power sequencer running while the main PLL is off. It is a two-stage
 differential ring VCO with two ranges, 0.8 to 1.25 MHz and 8 to 12.5 MHz, for 1.62 to 1.98 V and
-0 to 70 °C, and its specification allows at most 3 µA on the high range (2.22 µA at tt on the
-schematic, in the run of the Results table).
+0 to 70 °C, and its specification allows at most 3 µA on the high range.
 
 Each delay cell is an lvt NMOS pair loaded by PMOS diodes in parallel with a cross-coupled PMOS
-pair, which gives the cell its local positive feedback. The pair is two units of the diode's size,
-so the cell latches in every model bin, and every device of the cell runs in weak inversion,
-sized by inversion coefficient (operating points in the design notes). VCTRL steers a bounded control current into each cell's tail through
-three lvt pairs whose switching points are spread around one reference, so the cell current, and
-with it the strength of the cross-coupled pair, follows VCTRL over the span. A cascoded mirror
-takes the 100 nA reference and scales every current by ten with RANGE. Two level restorers, each
-a differential pair on a range-switched current leg with a mirrored push-pull output, bring the
-ring swing to full rail, and a buffer of two sense inputs, pulse stages and a set-reset latch of
-cross-coupled devices drives CLK.
+pair, which gives the cell its local positive feedback. All loads are the same W 2 L 0.5 unit,
+two diodes and four cross-coupled units a side, so the ratio of 2 is a count. Every device runs
+in weak inversion, sized by inversion coefficient (operating points in the design notes). The
+cell's tail is a cascoded NMOS sink with a MIM capacitor to VDD, and nothing else touches the
+tail node, so the frequency is set by the tail current and does not move with VDD.
 
-This is a first cut on schematics. It meets its typical-corner function rows, but several rows
-of the specification are not met yet at other corners and temperatures, nothing is drawn, and
-the behavioural model does not exist yet: the table below and `signoff/pending` say which.
+VCTRL never enters the cells. The bias block compares it with a VSS-referred reference in three
+differential pairs with spread switching points and sets the two gate lines of every tail sink
+(NG and NC) through one cascoded diode, with a fixed share that keeps the ring running at
+VCTRL 0.2 V. The block takes the 100 nA reference, and RANGE moves every current by 12.3 times at
+once. Two level restorers, each a self-biased differential amplifier on a limit leg that follows
+the tail current, bring the ring swing to full rail, and a buffer of two sense inputs, pulse
+stages and a set-reset latch of cross-coupled devices drives CLK. EN only opens the restorer and
+buffer legs and releases the preset of the ring, so the bias stays settled while the clock is
+off.
 
 ```
              RANGE  EN
                |    |
-IREF ---> bias_mirror ---fixed and control legs, VREF, VCAS, restorer legs, buffer starve---+
-                                                                                            |
-VCTRL ---> delay_cell A ---AP, AN---> delay_cell B ---BP, BN---+---> level_restorer (BP/BN) --CKP--+
+IREF ---> bias_mirror ---NG, NC (tail gate lines)-----------------------------+
+VCTRL -------^  |                                                             |
+                +---RA, RB, SA, SB (restorer legs), BS (buffer starve)---+    |
+                                                                         |    v
+            delay_cell A ---AP, AN---> delay_cell B ---BP, BN---+---> level_restorer (BP/BN) --CKP--+
                ^                                               |                                   |
                +-------------- BN, BP (crossed) ---------------+---> level_restorer (BN/BP) --CKN--+
                                                                                                    v
@@ -39,83 +42,104 @@ VCTRL ---> delay_cell A ---AP, AN---> delay_cell B ---BP, BN---+---> level_resto
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
-| IREF | input | 100 nA sunk through the mirror's input to VSS |
+| IREF | input | 100 nA sunk through the bias block's input to VSS |
 | VCTRL | input | 0.2 to 1.0 V, gate input only |
 | EN | input | static, active high; low presets the ring, parks the restorers and holds CLK low |
 | RANGE | input | static; 0 selects 0.8 to 1.25 MHz, 1 selects 8 to 12.5 MHz; change it only while EN is low |
 | CLK | output | rail to rail into 20 fF |
 
+The IP has no logic. EN and RANGE drive transistor switches and static inverters, so there is no
+RTL, no Icarus reset test and no digital flow.
+
 ## Blocks
 
 | block | file | ports | drawn |
 |---|---|---|---|
-| bias_mirror | circuit/bias_mirror.spice, typed out by circuit/bias_mirror.py | VDD VSS IREF EN RANGE ENB VREF VCAS TAILA CTLA1 CTLA2 CTLA3 TAILB CTLB1 CTLB2 CTLB3 RA RB SA SB BS | not yet |
-| delay_cell | circuit/delay_cell.spice | VDD VSS INP INN OUTP OUTN VCTRL VREF VCAS TAIL CTL1 CTL2 CTL3 PRE | not yet |
-| vco_ring | circuit/vco_ring.spice | VDD VSS VCTRL VREF VCAS TAILA CTLA1 CTLA2 CTLA3 TAILB CTLB1 CTLB2 CTLB3 EN BP BN | parent |
+| bias_mirror | circuit/bias_mirror.spice, typed out by circuit/bias_mirror.py | VDD VSS IREF VCTRL EN RANGE NG NC RA RB SA SB BS ENB | layout/bias_mirror.tcl, 2382 um2 |
+| delay_cell | circuit/delay_cell.spice | VDD VSS INP INN OUTP OUTN NG NC PRE | layout/delay_cell.tcl, 15.0 x 19.7 um (296 um2) |
+| vco_ring | circuit/vco_ring.spice | VDD VSS NG NC EN BP BN | parent |
 | level_restorer | circuit/level_restorer.spice | VDD VSS INP INN ILIM RESET PD PU OUT | no |
 | output_buffer | circuit/output_buffer.spice | VDD VSS CKP CKN BS EN CLK | no |
 | aon_vco | circuit/aon_vco.spice | VDD VSS IREF VCTRL EN RANGE CLK | parent |
 
-Where the ports differ from the plan: the mirror also gives VREF and VCAS, the reference and
-cascode gates of the cells' control pairs, the inverted enable ENB, and one output per leg (TAIL
-and CTL1 to CTL3 per cell, RA/RB for the restorer caps, SA/SB for their reset legs, BS for the
-buffer's starve). The cells have no bleed legs, since the bleeds were dropped (design review,
-S1). The ring takes EN and presets cell A from it. Each restorer has RESET for its reset leg and
-PD/PU in place of EN, so that the two park at opposite levels. The buffer's starve input is BS.
+Where the ports differ from the plan: the bias block also gives the inverted enable ENB and one
+output per leg (RA/RB for the restorers' limit legs, SA/SB for their reset legs, BS for the
+buffer's starve). The ring takes EN and presets cell A from it. Each restorer has RESET for its
+reset leg and PD/PU in place of EN, so that the two park at opposite levels.
+
+Both drawn blocks are built by one Magic script each from the kit's device generators (`make
+layout`), and `signoff` extracts them for capacitance and simulates the extraction in every bench.
+Their pictures are doc/delay_cell_layout.png and doc/bias_mirror_layout.png.
 
 ## Results
 
-Every figure below is from the schematic (ngspice 45, the kit's models from
-`libs.tech/combined`, junction areas and estimated wire loads on the netlists), at the typical
-corner (tt, 1.8 V, 27 °C unless the row names another temperature), made by
-`signoff run signoff/aon_vco.toml` as `make test` runs it; the same figures come from
-`signoff sim signoff/aon_vco.toml BENCH --corner tt`. Rows that fail at other corners are
-listed with their worst figure in `signoff/pending`.
+Every figure below is from `signoff run signoff/aon_vco.toml` as `make test` runs it (ngspice 45,
+the kit's models from `libs.tech/combined`), with the delay cell and the bias block drawn and
+extracted for capacitance, and the restorers, the buffer and the wiring between blocks on their
+schematics with estimated wire loads. The corners are tt (1.8 V), slow (ss, 1.62 V, R and C
+high) and fast (ff, 1.98 V, R and C low); rows with temperatures run each corner at 0, 27 and
+70 °C, and the other rows run slow at 0 °C and fast at 70 °C.
 
-| row | limit | figure at tt | met at tt | at every corner |
-|---|---|---|---|---|
-| tune_lo_min | at most 0.8 MHz | 0.324, 0.279, 0.280 MHz (0, 27, 70 °C) | yes | met (worst 0.460 MHz, slow 0 °C) |
-| tune_lo_max | at least 1.25 MHz | 2.52, 1.38, 1.24 MHz (0, 27, 70 °C) | no, at 70 °C | pending |
-| tune_hi_min | at most 8 MHz | 4.13, 2.73, 2.26 MHz (0, 27, 70 °C) | yes | met (worst 4.13 MHz, tt 0 °C) |
-| tune_hi_max | at least 12.5 MHz | 19.1, 19.6, 10.4 MHz (0, 27, 70 °C) | no, at 70 °C | pending (worst 10.2 MHz, fast 70 °C) |
-| current_hi | at most 3 uA | 2.22 uA | yes | specified at tt only |
-| current_lo | at most 0.6 uA | 0.257 uA | yes | specified at tt only |
-| current_lo_stretch | at most 0.3 uA | 0.257 uA | yes (stretch) | specified at tt only |
-| startup_hi | at most 20 periods of 100 ns | 2.49 | yes | met (worst 3.41, slow) |
-| startup_lo | at most 20 periods of 1 us | 2.21 | yes | met (worst 2.41, slow) |
-| supply_hi | at most 5% | 34.3%, 76.4% (0, 70 °C) | no | pending |
-| supply_lo | at most 5% | 42.4%, 5.15% (0, 70 °C) | no | pending (worst 89.3%, fast 0 °C) |
-| duty_hi | 45 to 55% | 50.7% | yes | met (worst 50.9%, fast) |
-| duty_hi_mismatch | 45 to 55%, 20 samples | no CLK edge at one end of the span in 16 of 20 samples | no | pending |
-| duty_lo | 45 to 55% | 50.2% | yes | pending (57.0% at fast) |
-| duty_lo_mismatch | 45 to 55%, 20 samples | no CLK edge in 13 of 20 samples | no | pending |
-| main_typical_hi | 8 to 12.5 MHz | 11.78 MHz | yes | specified at tt only |
-| main_typical_lo | 0.8 to 1.25 MHz | 0.839 MHz | yes | specified at tt only |
-| main_swing | at least 90% of VDD | 100.7% | yes | met |
-| restorer_start | 1 = started | 1 (both restorers draw 0.654 uA) | yes | met (0.545 uA slow, 1.04 uA fast) |
-| model_agreement | at most 5% | no model yet | no | pending |
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| tune_lo_min | at most 0.8 MHz | 0.535, 0.489, 0.441 | 0.501, 0.470, 0.429 | 0.521, 0.475, 0.429 | met |
+| tune_lo_max | at least 1.25 MHz | 1.555, 1.452, 1.319 | 1.434, 1.355, 1.256 | 1.565, 1.451, 1.306 | met |
+| tune_hi_min | at most 8 MHz | 5.27, 5.01, 4.65 | 4.99, 4.78, 4.47 | 5.16, 4.90, 4.52 | met |
+| tune_hi_max | at least 12.5 MHz | 14.34, 13.85, 13.02 | 13.69, 13.34, 12.60 | 13.89, 13.43, 12.59 | met |
+| current_hi | at most 3 µA | 2.983 | | | met (tt only) |
+| current_lo | at most 0.6 µA | 0.310 | | | met (tt only) |
+| current_lo_stretch | at most 0.3 µA | 0.310 | | | missed (stretch goal) |
+| startup_hi | at most 20 periods of 100 ns | 6.90 | 14.12 | 0.37 | met |
+| startup_lo | at most 20 periods of 1 µs | 0.19 | 1.29 | 0.11 | met |
+| supply_hi | at most 5% | 1.74, 2.09 | 0.63, 0.89 | 2.31, 2.81 | met |
+| supply_lo | at most 5% | 2.11, 2.33 | 0.22, 0.90 | 3.22, 3.27 | met |
+| duty_hi | 45 to 55% | 49.58 | 50.13 | 50.55 | met |
+| duty_hi_mismatch | 45 to 55%, 20 samples | 9 samples without CLK, the others 15.3 to 84.9% | | | open |
+| duty_lo | 45 to 55% | 49.43 | 49.74 | 53.56 | met |
+| duty_lo_mismatch | 45 to 55%, 20 samples | 11 samples without CLK, the others 25.9 to 91.5% | | | open |
+| main_typical_hi | 8 to 12.5 MHz | 9.364 | | | met (tt only) |
+| main_typical_lo | 0.8 to 1.25 MHz | 0.990 | | | met (tt only) |
+| main_swing | at least 90% of VDD | 101.0 | 100.9 | 100.7 | met |
+| restorer_start | 1 = started | 1 | 1 | 1 | met |
+| model_agreement | at most 5% | no model yet | | | open |
 
-The whole run takes 8.3 minutes on 8 cores (89 ngspice runs; `signoff run` with `-j 8`). Its
-verdict is SIGNOFF OPEN: nothing is signed off until every row is met.
+Tuning figures are in MHz at 0, 27 and 70 °C; supply figures at 0 and 70 °C. The drawn blocks'
+own configurations: signoff/delay_cell.toml (tune_hi_max with the delay cell extracted among
+the other schematics) gives 12.59 MHz at worst (fast, 70 °C) and ends SIGNOFF PASS;
+signoff/bias_mirror.toml (current_hi with the bias block extracted among the other schematics)
+gives 3.09 µA, because the schematic delay cell runs faster than the drawn one, and stays open.
+Both planted faults are caught: a sink stack one unit short in the bias block's generator
+(main_typical_hi falls to 7.69 MHz) and a via that shorts NG to NC in the delay cell's layout
+script (LVS).
+
+The rows that are not met, and the parts not built yet (the Verilog-A model, its bench and its
+fault, the datasheet), are listed with their reasons in `signoff/pending`, which `make test`
+prints. `signoff run` on signoff/aon_vco.toml took 5.6 minutes on 8 cores (`-j 7`), and the two
+block configurations about one minute each. Every verdict is SIGNOFF OPEN or PASS: nothing is
+signed off until every row is met.
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it installed (it comes with the
 machine and is not fetched). It runs every bench at the corners of the locked specification and
-holds each figure to its limit. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test`
-prints at the end.
+holds each figure to its limit, extracts the drawn blocks, and checks their DRC and LVS. Its last
+line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending`, which `make test` prints at the end.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, the sky130A
-kit under `PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`):
+The project needs ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `PDK_ROOT`,
+Python 3.11 with the packages in `requirements.txt`, and `signoff`.
 
 | command | what it does |
 |---|---|
 | `make sim` | runs the whole IP at typical and prints its frequency and swing on both ranges (bench main) and its supply current (bench current) |
-| `make cell-op` | prints the operating point, node capacitance, swing and tail current of delay cell B in the whole IP at tt and slow (a design record, not a sign-off run) |
-| `make test` | checks that the generated netlist matches its script, runs the unit tests of tools/, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the delay cell and the bias block with Magic into build/layout (`make layout-png` renders the pictures in doc/) |
+| `make ring` | the ring alone on ideal cascoded tails: frequency, swing and duty over VDD and the tail capacitor at tt, slow and fast, and its duty over 20 mismatch draws (a design record) |
+| `make cell-op` | the operating point, node capacitance, swing and tail current of delay cell B in the whole IP at tt and slow (a design record) |
+| `make current` | the current of each block at the top of both ranges at tt, schematic (a design record) |
+| `make crossings` | restorer_start, main, tune_hi and tune_lo at the crossing corners that the sign-off corners leave out, schematic (a design record) |
+| `make test` | checks that the generated netlist matches its script, runs the unit tests of tools/, draws the layouts, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `.ci/run` installs what it can, checks the rest, and calls `make test`.
 
@@ -123,9 +147,10 @@ kit under `PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `
 
 | path | contents |
 |---|---|
-| circuit/ | one subcircuit a file |
-| bench/ | ngspice decks, one a bench, dut.inc, the IP as the benches load it, and cell_op.sp, the operating-point record of `make cell-op` |
-| tools/ | clockmeas.py, which measures the waveforms that the benches write |
-| tests/ | unit tests of the measurements, with their input cases in tests/cases/ |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, design notes (failures with cause and fix, operating points, run times) |
+| circuit/ | one subcircuit a file; bias_mirror.spice is typed out by bias_mirror.py |
+| layout/ | the Magic scripts that draw delay_cell and bias_mirror from the kit's generators, their shared procedures, and the renderer of the pictures |
+| bench/ | ngspice decks, one a bench, dut.inc, the IP as the benches load it, and the design-record decks (ring, cell_op, bias, blocks) |
+| tools/ | clockmeas.py, which measures the waveforms that the benches write; corner.py, the model header of a corner for the record decks; crossings.py |
+| tests/ | unit tests of the measurements, with their input cases in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the three configurations, the copies of the locked limits, and the pending list |
+| doc/ | design review, design notes (failures with cause and fix, operating points, crossings, currents), layout pictures |

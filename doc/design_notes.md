@@ -4,6 +4,304 @@ Short records of what failed while designing, with cause and fix, and the operat
 the design review asked for. Every figure here is from a schematic simulation (ngspice 45 with
 the kit's continuous model set) unless it says otherwise, and names the run that made it.
 
+## Revision 2: a defined tail
+
+The first cut's notes follow this section and keep their figures. What changed, and why, is
+here first.
+
+**The tail node now carries only the pair, the sink and CT.** In the first cut the control
+pairs fed the tail through a cascode that sat in triode, so the capacitance at the tail moved
+with VDD and the frequency jumped between regimes (supply rows 21 to 89%). The cell now has a
+cascoded NMOS sink (two nfet W 1 L 1 units under two lvt W 1 L 0.5 cascodes) on gate lines NG
+and NC from the bias block, and a designed capacitor CT from TAIL to VDD. VCTRL never enters
+the cell.
+
+**The frequency peaks over CT, with a cliff below.** Ring alone, ideal cascoded 200 nA tails
+(`make ring`, schematic, bench/ring.sp, CT set by `alter`):
+
+| CT (fF) | 8 | 12 | 16 | 20 | 24 | 28 | 32 |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C (MHz) | 1.81 | 4.07 | 5.41 | 6.18 | 6.31 | 5.60 | 4.60 |
+| slow, 1.62 V, 0 C (MHz) | 1.59 | 1.76 | 5.55 | 6.30 | 6.44 | 5.71 | 4.59 |
+| fast, 1.98 V, 70 C (MHz) | 2.17 | 3.72 | 5.04 | 5.81 | 5.96 | 5.40 | 4.63 |
+
+Below about 12 fF (16 fF at slow) the ring drops into its slow full-swing mode (0.7 to 0.9 V of
+swing). The cell's MIM, W 3.3 L 3.3, is 23.8 fF at tt in the model, 26.5 fF at slow (cap high)
+and 21.2 fF at fast (cap low), so it sits at the top of the curve at every corner and 1.6 times
+above the cliff at slow. Over VDD 1.62 to 1.98 V the frequency then moves 2.0% at tt, 0.65% at
+slow and 2.8% at fast (same run), against 3% allowed by the ring's share of the supply row.
+
+**A MOS tail capacitor moved with VDD.** An nfet W 2 L 1 with its gate at VDD and channel on
+TAIL, and a pfet with its gate on TAIL, gave 2 to 6% over VDD at the same frequency (scratch
+ring runs at tt, slow and fast, 200 nA), against 0.2 to 1.3% for a MIM of equal value. Cause:
+the nfet's channel and junctions follow TAIL against the substrate, and TAIL follows VDD; the
+pfet sits near its threshold at slow. Fix: a MIM capacitor.
+
+**Larger CT is flatter over VDD but spreads the corners.** At MIM W 3.6 (25.9 fF) the ring
+moved under 1.4% over VDD everywhere, but it sits on the falling side of f(CT), where the MIM's
+own 11% corner spread moved the frequency by 15 to 18% (scratch ring runs with the MIM scaled
+to the cap corners). At W 3.3 the spread at fixed tail current is -14% (ss, 70 C, cap high) to
++9% (ff, 0 C, 1.98 V, cap low) around tt.
+
+**The loads set the duty spread.** Ring alone, 20 mismatch draws at tt, differential duty
+(scratch runs at 200 nA with CT near its optimum): loads of one W 2 L 0.5 unit a side gave a
+sigma of 2.3%, twice that width 1.55%, a pair of twice the area with the small loads 2.2%.
+Loads of W 4 L 1 gave 1.1%, but their capacitance moved the cliff above 22 fF and halved the
+frequency per ampere. Fix: every load is a W 2 L 0.5 unit, two diode and four cross-coupled
+units a side, and the pair is two lvt W 1 L 1 units a side. `make ring` on the cell as drawn in
+the schematic gives 47.1 to 52.8% over the 20 draws, a sigma of 1.58%, against the 1.4% that
+the duty budget gives the ring.
+
+**The ring's frequency per ampere is lower than planned.** Ring alone at tt: 6.3 MHz at 200 nA
+a tail, 11.5 MHz at 400 nA (scratch runs). With the corner spread above, the top of the high
+range at tt must reach about 14.5 MHz, so the tails need about 480 nA there and the ring about
+1 uA, against 0.8 uA in the budget.
+
+**The first layout doubled the output capacitance.** The delay cell as first drawn (one guard
+ring per device, 35 x 10 um) extracted 15.6 fF of wiring on OUTP, 16.7 fF on OUTN and 9.1 fF on
+TAIL. The ring alone on that extraction ran at 3.36 MHz at 200 nA against 6.32 MHz on the
+schematic (tt, scratch run). Fix: the cell is redrawn compact, with shared wells and short
+output tracks.
+
+**Restorer: a self-biased core on the limit leg.** Ten recorded attempts at a restorer whose
+whole bias comes from itself failed at 16 MHz within the current budget (tt unless noted, 0.35 V
+ring-shaped inputs through 150 kohm, ideal limit legs, 20 fF on CLK):
+
+| attempt | circuit | result |
+|---|---|---|
+| 1 | symmetric self-biased amplifier, pair W 2 L 0.5, loads W 2 L 0.25 | CKP 0.34 to 0.68 V, CLK never toggles; the 10 fF load nodes lag by 10 ns |
+| 2 | the same, devices shrunk | CKP 0.19 to 0.87 V, duty 47.3%, buffer 8.7 uA |
+| 5 | cross-coupled PMOS loads 1:1, NMOS cross-coupled side, minimum copies | works at tt, slow and fast, but the restorers draw 1.47 uA and the buffer 1.85 uA; at slow duty 43.9% at 80 nA |
+| 7 | cross-coupled loads at 2:1 | hysteresis wider than the input, never flips |
+| 8 | every PMOS a W 0.42 L 0.15 unit | 0.49 uA but CKP only 0.35 to 1.31 V |
+| 9 | every PMOS a W 1 L 0.25 unit | 0.48 uA, too slow to reach the rails |
+
+A minimum-length PMOS copy of an L 0.25 diode carried about eight times its current, because
+the threshold drops at 0.15 um. What works is the first cut's restorer (pair as a current
+switch, PMOS diodes at L 0.18, mirrored push-pull output) with its tail made self-biased: two
+wide lvt halves, each gated from one of the amplifier's own load nodes, between the pair and
+the range-switched limit leg. With the limit leg shorted the core draws 8.4 uA at ss, 1.62 V,
+0 C with balanced inputs, 70 times the 120 nA limit, so the limit sets the current at every
+corner (design review D1). In a scratch run of two restorers and the buffer on the first cut's
+mirror, 16 MHz inputs, CLK duty was 49.6% at tt and slow and 49.7% at fast, and the restorers
+drew 0.74 uA at tt; without the self-biased tail the same bench gave no CLK at slow.
+
+**The mirror now has 100 nA units and one converter.** The first cut's mirror had about 540
+units, 180 of them for the low range alone. The bias block now takes IREF into one self-cascoded
+unit (nfet W 1 L 1 under an lvt W 1 L 0.5), and every leg is that unit or a series stack of it,
+so a leg of n units in series carries 1/n. The low range gets its own line from a stack of seven
+units under the input, which gives 12.3:1 between the ranges at mid control (bench/bias.sp at
+tt: 342.7 nA against 27.8 nA a tail). The converter splits one leg over a fixed share of two
+units and three pairs of one, two and one units, whose VCTRL sides steer into the PMOS mirror
+that feeds the NG and NC diodes. The block is 101 devices (circuit/bias_mirror.py), against the
+plan's 60. The extra ones are series stacks, which we kept as units so that each ratio is a
+count of equal devices.
+
+| bench/bias.sp, schematic | tt | slow | fast |
+|---|---|---|---|
+| tail at VCTRL 0.2 / 0.6 / 1.0 V, high range (nA) | 174 / 343 / 540 | 173 / 283 / 539 | 176 / 407 / 544 |
+| tail over VDD 1.62 to 1.98 V at 0.6 V | -0.66% | -0.57% | -0.33% |
+| sink / cascode margin at a 0.3 V tail, 0.2 to 1.0 V (UT) | 6.3-6.5 / 5.1-5.3 | 6.3-6.6 / 6.1-6.5 | 6.1-6.2 / 3.9-4.1 |
+| tail settled after a 1 us VDD ramp, high / low range (us) | 3.2 / 15.3 | 3.2 / 14.3 | 3.3 / 16.7 |
+
+The ends of the span hold within 2% over the corners because the pairs are fully steered there.
+Between them VREF sets where the curve sits. With the VREF diode an nfet unit the whole IP ran at
+8.69 MHz at VCTRL 0.6 V (tt, main bench), only 23% of the way up its span. An lvt unit, the
+follower's twin, gave 11.87 MHz and 1.255 MHz on the low range, above the specification's window.
+Three lvt units in series put VREF 46 mV above the input line and give 10.45 and 1.106 MHz.
+
+**Fixed restorer legs failed at the top of the span at slow.** With RA and RB at a fixed 100 nA
+the whole IP gave no CLK edge at VCTRL 1.0 V at slow (CKP only fell to 0.53 V at 14 MHz). At
+200 nA it worked, but that costs 0.4 uA at the bottom of the span where it is not needed. The
+limit legs now copy a quarter of a cell's tail (two tail-sink units in series on NG and NC), so
+they follow the frequency: 46 nA at 0.2 V and 137 nA at 1.0 V (tt). With the reset legs SA and
+SB left at a fixed 33 nA the restorers then stopped at the bottom of the span, because the reset
+leg drained the pull-down mirror faster than the limit leg could charge it. SA and SB now copy a
+sixteenth of the tail (eight units in series). A fifth of the tail on RA and RB saved 0.1 uA but
+cut the top at slow and 70 C to 12.76 MHz and cost 16 more units.
+
+**The restorers take about 15 periods to settle.** After EN, the whole IP at the top of the high
+range ran at 15.99 MHz over CLK periods 5 to 15 and at 15.31 MHz over periods 15 to 25 (bench/
+blocks.sp at tt, schematic). Taken from BP crossing BN, the ring ran at 15.85 and then 15.32 MHz;
+with the restorers replaced by 1 fF on each output it ran at 15.27 and 15.23 MHz. The restorers' bias
+settles slowly and loads the ring differently meanwhile. The same happens after a VCTRL step, so
+the first tuning bench, which took the highest period frequency of the whole run, reported up
+to 4% more than the steady state. Every bench now measures at least ten periods after EN or a
+step, and tune_hi and tune_lo take the frequencies of the two holds. The supply row was hit
+hardest: supply_lo at slow read 6.4% at 0 C and 4.4% at 70 C with the old window and 0.93% and
+0.06% once settled (`signoff sim ... supply_lo --corner slow`, deck lengthened to 32 us).
+
+**The restorer start-up bench moved to the real ring.** The bench drove the restorers with an
+ideal 10 MHz pulse of 0.45 V. The new cell swings 0.32 V at tt and 0.58 V at slow (`make
+cell-op`), and at slow 10 MHz is above the middle of the span (6.7 MHz at VCTRL 0.6 V). With 0.3
+V and 0.45 V ideal inputs at slow CKP stayed above 0.5 V, because the off diode of the
+restorer's load decays only logarithmically and its copy keeps pulling up. The bench now runs
+the bias block, the ring at VCTRL 0.6 V, both restorers and the buffer, counts three periods of
+the ring itself, and prints the ring frequency and the current of a third restorer whose limit
+leg is shorted. Even so CKP stopped at 0.34 V at slow, against 0.16 V needed. A third pull-down
+copy in the restorer fixed that: started at tt, slow and fast, and at every crossing.
+
+**Under mismatch the restorers, not the ring, lose CLK.** duty_hi over its 20 samples at tt gave
+no CLK edge in 9 samples and 13 to 84% in others, while the ring's own differential duty stayed
+at 48.5 to 52% in every sample that was traced (debug copies of the sample decks saving BP, BN,
+CKP and CKN). In sample 10 CKP never fell below 1.22 V and in sample 2 it only rose to 1.36 V. The
+restorer's mirrors were minimum devices, and the off half of the load decays only
+logarithmically, so the push-pull output became a fight that mismatch decided. Measured spread
+of ln I over 30 to 40 instances at tt (scratch runs):
+
+| device | sigma of ln I |
+|---|---|
+| nfet W 0.42 L 0.15 | 1.17 |
+| nfet W 1 L 0.15 | 0.53 |
+| nfet W 0.84 L 0.3 | 0.26 |
+| nfet W 1 L 0.5 | 0.17 |
+| nfet_01v8_lvt W 1 L 0.15 | 0.27 |
+| pfet W 1 L 0.18 | 0.15 |
+| pfet W 0.42 L 0.15 | 0.31 to 0.39 |
+
+Attempts on the restorer, with a block bench of two restorers and the buffer driven by a
+recorded ring waveform through 100 kohm and 3 fF on the real bias legs, 20 seeds at tt, VCTRL
+1.0 V unless noted:
+
+| attempt | change | result |
+|---|---|---|
+| 0 | restorer and buffer as they were | CLK in 12 and 13 of 20 draws; stuck states from the minimum NMOS mirror |
+| 1 | RESET leg always on TURN, small tail halves | CLK in 13 and 18 of 20; duty sigma above 20% |
+| 2 | inverted sense node in the restorer and an output switch | CKP reached only 0.93 V nominally |
+| 3 | NMOS mirror W 0.84 L 0.3 at 1:3 | CKP high only 1.37 V, because the larger TURN decays slowly; 16 of 20 |
+| 4 | pull-down switch gate clamped by an nfet W 0.42 L 1 | pull-down too weak at the 0.6 V clamp; 13 of 20 |
+| 5 | two stacked diode clamps, or an L 1 clamp | no CLK at tt (the 1.24 V clamp cannot be emptied, the 0.61 V one is too weak) |
+| 6 | PMOS diode clamp on the switch gate, minimum switch, reset legs at a quarter of a tail unit | every corner nominally; 17 of 20 draws, 42 to 64%, sigma 5.2% |
+| 7 | wider or lvt switch, reset legs at a third of a unit | fewer draws with CLK, or sigma 10 to 19% |
+| 8 | wider clamp and a W 1 switch | 19 of 20, sigma 5 to 6%, but CKP only reached 1.36 V at slow, VCTRL 0.2 V |
+| 9 | the old topology with an lvt W 1 mirror and three pull-ups | 19 of 20, sigma 9 to 15%; the rise does not complete |
+| 10 | attempt 6 with the reset legs halved | fs and sf crossings without CLK |
+
+The buffer alone, on ideal 3 ns inputs, gave a duty sigma of 4.7%, because each side's header
+mismatch set how fast its sense node ramped. One shared header feeding both sense nodes through a
+PMOS pair gated by CKN and CKP brought it to 0.75%, with lvt W 0.84 L 0.3 pulse devices (two
+header units gave 0.64%, or 0.22% with lvt pulse devices, for 0.07 uA more; W 0.84 L 0.3
+headers broke the function).
+
+Attempt 6 with the shared-header buffer, in the whole IP (duty_hi at tt, 20 samples, extracted
+cell and bias block), left 1 sample without CLK and put the others between 31 and 72%, against 9
+without CLK before. It failed at the crossings, though: at fs (27 C, 1.8 V) no CLK came out on
+either range, because the slow PMOS copy could no longer lift the switch gate against its reset
+leg (RESET peaked at 0.62 V while CKP stayed above 1.72 V), and at sf the low range stopped at
+the bottom of its span. With the reset legs halved it failed at sf on both ranges as well
+(`make crossings`, schematic). A part that stops at a process crossing is worse than one whose
+duty misses under mismatch, so the design keeps the earlier restorer (the mirrored push-pull
+output with three pull-down copies and the RESET turn-off) with the shared-header buffer, which
+runs at every crossing.
+
+duty_hi_mismatch and duty_lo_mismatch stay open with those results (README, Results). Cause:
+every CLK edge comes from a different restorer's fall, 8 to 20 ns after the ring crossing, and
+that delay is a few femtofarads charged through mirror ratios that mismatch by 15 to 30%, so each
+restorer's delay spreads by about 3 ns, and in some draws one restorer never completes its fall.
+At 15 MHz, 0.33 ns is 0.5% of duty. The pair's offset (about 13 mV against a crossing slope of
+about 27 mV/ns) adds about 0.5 ns. A divide-by-two after the buffer would give 50% from one
+restorer's edges alone, but the ring would then run at up to 31 MHz and draw about 2.2 uA by
+itself, and the high range would need about 4.5 uA against the 3 uA allowed, so it is not used.
+What remains is an edge that does not depend on a restorer's slewing, for example a buffer that
+resolves the CKP and CKN crossing with one shared current.
+
+**The redrawn cell.** The delay cell is now 15.0 x 19.7 um: bare generator devices with their
+sources and dummies tied on local interconnect, the tail and pair rows each mirrored about their
+centre, the PMOS block in two common-centroid rows that share a ring bar, and the MIM under the
+cascode drains. OUTP rises on metal1 and OUTN on metal2, 2 um apart, because Magic counts
+coupling between parallel wires of one layer even several microns apart. Extracted wiring
+(`signoff extract signoff/delay_cell.toml delay_cell`, capacitance only):
+
+| net | first layout (fF) | redrawn (fF) |
+|---|---|---|
+| OUTP / OUTN | 15.6 / 16.7 | 4.98 / 5.01 |
+| OUTP to OUTN coupling | 4.85 | 0.95 |
+| TAIL (beyond the MIM) | 9.1 | 4.03 (2.5) |
+| INP / INN | 3.29 / 2.70 | 1.98 / 1.33 |
+| NG / NC / MID | 6.22 / 4.90 / 6.08 | 1.96 / 1.10 / 1.47 |
+
+Ring alone at 200 nA (scratch runs): 5.51 MHz at tt and 4.88 MHz at fast on the redrawn cell,
+against 6.31 and 5.81 MHz on the schematic. INP carries 0.65 fF more than INN because the outer
+ABBA units need a longer link; it moved the ring's duty by about 0.1%.
+
+**The extraction cost the hot corners their top.** With both drawn blocks extracted, tune_hi's
+top fell from 15.32 to 13.42 MHz at tt and 27 C, and to 12.20 MHz at slow and 70 C and 12.17
+MHz at fast and 70 C. tune_lo's top at slow and 70 C fell to 1.245 MHz. The bottom of each
+range kept a wide margin (4.4 MHz and 0.43 MHz against 8 and 0.8). Attempts, each `signoff sim
+signoff/aon_vco.toml tune_hi` on the extraction:
+
+| attempt | change | result |
+|---|---|---|
+| 1 | MIM W 3.0 and W 3.6 instead of 3.3 | W 3.0: 12.24 MHz at slow and 70 C but 12.51 MHz at tt and 27 C; W 3.6: 10.60 MHz at slow and 70 C. W 3.3 stays |
+| 2 | converter sink units L 1.05 against the tail's L 1 | tails +1.1%, 12.30 MHz at fast and 70 C |
+| 3 | sink units L 1.15 | tails +3.8% (540 to 561 nA at the top, tt); 12.59 MHz at fast and 70 C, 12.60 at slow and 70 C, 1.256 MHz on the low range at slow and 70 C; current_hi 2.96 uA |
+
+The rows hold after attempt 3 with under 1% to spare, and the high range's current at tt is
+1.3% under its limit. Both margins come from the same fact: the ring's frequency falls about
+10% from 0 to 70 C at a fixed tail current, because its swing grows with UT, and IREF does not
+rise with temperature. A tail current that rises with temperature would give back both margins,
+but it needs a resistor or a second reference, which this revision does not have.
+
+**Current at the top of the high range.** By block at the top of each range (`make current`, tt,
+schematic, averaged over ten CLK periods once the restorers have settled):
+
+| range, VCTRL 1.0 V | CLK (MHz) | bias | ring | restorers | buffer | total (uA) |
+|---|---|---|---|---|---|---|
+| high | 15.82 | 0.105 | 1.138 | 0.902 | 0.959 | 3.104 |
+| low | 1.629 | 0.036 | 0.088 | 0.085 | 0.078 | 0.287 |
+
+On the schematic the high range is over its 3 uA at the top. With both blocks drawn the ring
+runs at 13.85 MHz there and current_hi is 2.98 uA (`signoff run signoff/aon_vco.toml`), so the
+IP as drawn meets the row by 0.6%. signoff/bias_mirror.toml simulates the drawn bias block among
+the other blocks' schematics and reads 3.09 uA, which stays open. The buffer's share is mostly
+CLK's own load (20 fF at 1.8 V and 15.8 MHz is 0.57 uA). Attempts to cut it, each at tt:
+
+| attempt | change | result |
+|---|---|---|
+| 1 | restorer limit legs at a fifth of a tail instead of a quarter | 0.1 uA less, but the top at slow and 70 C fell to 12.76 MHz (schematic), and 16 more units |
+| 2 | buffer starve leg at a seventh of the line instead of a fifth | no saving at the top (buffer 0.958 uA); on the low range the buffer rose to 0.22 uA |
+| 3 | the current bench's window moved past the restorers' settling | 3.02 to 2.96 uA; the first window measured the start-up overshoot |
+
+The low range reads 0.310 uA in the sign-off run, over the 0.3 uA stretch goal of the
+specification and under its 0.6 uA limit.
+
+**Crossings.** The sign-off corners pair process with temperature and supply so that they pull
+against each other. Each block's shortest bench was also run at the crossings (ss at 70 C and
+1.62 V, ff at 70 C and 1.62 V, sf and fs at 27 C and 1.8 V, and ss and ff with resistor and
+capacitor corners swapped against the transistors).
+
+Ring alone at 200 nA tails (`make ring` with those corners, schematic): the MIM at its size keeps
+the ring on the top of f(CT) at every crossing, and the frequency over VDD 1.62 to 1.98 V moves
+by 0.13% (ss hot), 2.8% (ff hot, 1.62 V), 2.2% (sf), 1.9% (fs), 3.3% (ss with low R and C) and
+0.19% (ff with high R and C). At the sign-off corners it moves 2.0% (tt), 0.65% (slow) and 2.8%
+(fast). The aim of 1% for the ring alone is met only at slow, ss hot and ff with high R and C;
+the whole IP's supply rows stay under 5% everywhere (Results in the README).
+
+| ring alone, 200 nA, 1.8 V (MHz) | tt | slow | fast | ss hot | ff hot | sf | fs | ss, R C low | ff, R C high |
+|---|---|---|---|---|---|---|---|---|---|
+| CT as drawn (23.8 fF at tt) | 6.32 | 5.69 | 5.74 | 5.17 | 5.74 | 6.30 | 6.31 | 6.42 | 5.40 |
+
+Bias block (bench/bias.sp, schematic): the ends of the span hold at every crossing (178 to 182 nA
+at VCTRL 0.2 V, 553 to 572 nA at 1.0 V on the high range; 42.6 to 43.7 nA at 1.0 V on the low
+range), the tail moves under 0.31% each way over VDD, and at a 0.3 V tail the sink keeps at least
+5.2 UT and the cascode at least 3.9 UT (ff at 70 C).
+
+Whole IP (`make crossings`, every block on its schematic, so the tops read 4 to 9% higher than
+on the drawn cell; windows as in signoff/aon_vco.toml):
+
+| crossing | restorer_start (core current, uA) | main hi / lo (MHz) | tune_hi min / max (MHz) | tune_lo min / max (MHz) |
+|---|---|---|---|---|
+| ss, 70 C, 1.62 V | 1 (44.8) | 8.97 / 0.934 | 4.78 / 13.12 | 0.501 / 1.330 |
+| ff, 70 C, 1.62 V | 1 (82.0) | 11.30 / 1.183 | 5.47 / 14.41 | 0.565 / 1.498 |
+| sf, 27 C | 1 (73.5) | 12.10 / 1.272 | 6.02 / 15.94 | 0.628 / 1.658 |
+| fs, 27 C | 1 (86.2) | 9.28 / 0.977 | 5.86 / 15.79 | 0.616 / 1.620 |
+| ss, 0 C, R and C low | 1 (12.7) | 9.06 / 1.033 | 5.99 / 15.66 | 0.670 / 1.749 |
+| ff, 70 C, R and C high | 1 (209) | 10.56 / 1.083 | 5.02 / 13.70 | 0.528 / 1.376 |
+
+Every crossing starts and oscillates over both spans. The ss hot case equals the sign-off slow
+corner at 70 C, which the sign-off run covers on the drawn cell (12.60 MHz). No crossing case
+needed a row of its own.
+
 ## Delay cell and ring
 
 **A tail-limited second cross-coupled pair does not tune.** The first cell set the strength of
@@ -187,46 +485,43 @@ wrote nothing and their rows were not measured. Fix: `{$level}`.
 
 From `make cell-op` (bench/cell_op.sp): cell B inside the whole IP, high range, VCTRL 0.6 V,
 EN high, at the DC balanced point where both sides carry half the tail and the stack has least
-headroom. Schematic, kit models from libs.tech/combined; at slow the wire capacitors stay ideal.
-VTH is the model's; for the PMOS rows the voltages are magnitudes (VSG, VSD, |VTH|); gm/id in 1/V is the printed gm
-over the printed id. The pair and loads sit 0.12 V and 0.24 V below their
-thresholds, so both are in weak inversion; the loads' gm/id of 16.5/V reflects a slope factor of
-about 2.4 in this short PMOS, not moderate inversion.
+headroom. Schematic, kit models from libs.tech/combined. VTH is the model's; for the PMOS rows
+the voltages are magnitudes (VSG, VSD, abs(VTH)); gm/id in 1/V is the printed gm over the printed
+id. Currents are per unit: each side has two pair units and six load units. The pair and loads
+sit 0.06 to 0.17 V below their thresholds, in weak inversion; the sink sits 0.04 V below its
+threshold, at the edge of moderate inversion, which keeps its drain voltage small.
 
 Typical (tt, 27 °C, 1.8 V):
 
 | device | role | I (nA) | VGS (V) | VDS (V) | VTH (V) | gm/id |
 |---|---|---|---|---|---|---|
-| XNIP, XNIN | lvt pair, W 1 L 0.5 | 46.4 | 0.521 | 0.521 | 0.639 | 25.9 |
-| XNCAS | lvt control cascode | 62.2 | 0.598 | 0.009 | 0.637 | 19.7 |
-| XNC21 | control pair 2, VCTRL side | 21.0 | 0.426 | 0.487 | 0.548 | 25.7 |
-| XNR21 | control pair 2, VREF side | 19.1 | 0.409 | 1.626 | 0.548 | 26.2 |
-| XPDP, XPDN | PMOS diode loads, W 1 L 0.25 | 15.5 | 0.609 | 0.609 | 0.845 | 16.5 |
-| XPXP1, XPXN1 | cross-coupled units | 15.5 | 0.609 | 0.609 | 0.845 | 16.5 |
+| XNS1, XNS2 | tail sink, nfet W 1 L 1 | 179.4 | 0.576 | 0.169 | 0.615 | 20.7 |
+| XNC1, XNC2 | tail cascode, lvt W 1 L 0.5 | 179.4 | 0.505 | 0.323 | 0.563 | 23.3 |
+| XNIP1 to XNIN2 | lvt pair units, W 1 L 1 | 89.7 | 0.524 | 0.524 | 0.582 | 24.2 |
+| XPDP1 to XPXN4 | PMOS load units, W 2 L 0.5 | 29.9 | 0.784 | 0.784 | 0.956 | 17.3 |
 
-Nodes: BP = BN 1.191 V, TAIL 0.670 V, STEER 0.661 V, VCAS 1.259 V, VREF 0.583 V. Node
-capacitance of BP 9.39 fF. In the running ring (2 to 4 us): BP swings 0.208 V (1.142 to
-1.350 V), the tail averages 93.3 nA, TAIL stays above 0.681 V and STEER above 0.670 V.
+Nodes: BP = BN 1.016 V, TAIL 0.492 V, MID 0.169 V, NG 0.576 V, NC 0.674 V. Node capacitance of
+BP 34.7 fF. In the running ring (2 to 4 us): BP swings 0.323 V (0.929 to 1.252 V), the tail
+averages 380 nA, TAIL stays above 0.470 V and MID above 0.156 V.
 
 Slow (ss, 0 °C, 1.62 V):
 
 | device | role | I (nA) | VGS (V) | VDS (V) | VTH (V) | gm/id |
 |---|---|---|---|---|---|---|
-| XNIP, XNIN | lvt pair | 34.5 | 0.528 | 0.528 | 0.652 | 27.8 |
-| XNCAS | lvt control cascode | 38.8 | 0.948 | 0.0002 | 0.651 | 3.5 |
-| XNC21 | control pair 2, VCTRL side | 9.5 | 0.456 | 0.261 | 0.596 | 28.7 |
-| XNR21 | control pair 2, VREF side | 30.2 | 0.482 | 1.476 | 0.596 | 26.8 |
-| XPDP, XPDN | PMOS diode loads | 11.5 | 0.687 | 0.687 | 0.918 | 17.4 |
-| XPXP1, XPXN1 | cross-coupled units | 11.5 | 0.687 | 0.687 | 0.918 | 17.4 |
+| XNS1, XNS2 | tail sink | 146.3 | 0.611 | 0.149 | 0.657 | 21.9 |
+| XNC1, XNC2 | tail cascode | 146.3 | 0.550 | 0.092 | 0.610 | 24.7 |
+| XNIP1 to XNIN2 | lvt pair units | 73.2 | 0.524 | 0.524 | 0.588 | 25.7 |
+| XPDP1 to XPXN4 | PMOS load units | 24.4 | 0.854 | 0.854 | 1.016 | 18.3 |
 
-Nodes: BP = BN 0.933 V, TAIL 0.405 V, STEER 0.405 V, VCAS 1.353 V, VREF 0.626 V. Node
-capacitance of BP 9.62 fF. Running: BP swings 0.385 V (0.846 to 1.232 V), the tail averages
-71.4 nA, TAIL and STEER stay above 0.512 V.
+Nodes: BP = BN 0.766 V, TAIL 0.242 V, MID 0.149 V, NG 0.611 V, NC 0.699 V. Node capacitance of
+BP 35.4 fF. Running: BP swings 0.596 V (0.645 to 1.241 V), the tail averages 376 nA, TAIL stays
+above 0.206 V and MID above 0.128 V.
 
-What this shows for the review: there is no series PMOS tail (R3); the loads at L = 0.25 um
-leave the pair 0.53 V and the control pairs 0.26 V at slow, well above 3 UT (R11); the control
-cascode is in triode at both corners (R9, open); and stage B carries about 9.5 fF, not the
-planned 5 fF (R1, open).
+What this shows for the review: no series PMOS tail (R3). At slow the sink keeps 0.149 V (6.3
+UT) and the cascode 0.092 V (3.9 UT) at the balanced point, and the cascode falls to 0.078 V (3.3
+UT) where the tail dips in the swing, so the aim of 4 UT across each tail device is missed by the
+cascode at slow by 0.1 to 0.7 UT. The frequency does not show it: the supply rows hold at slow.
+Stage B carries 34.7 fF at tt, most of it the six W 2 L 0.5 load units that matching asks for.
 
 **Bench runs took up to two and a half minutes.** Every bench first powered the IP up and waited
 about 1.5 us (15 us on the low range) for the mirror's gate line, and the tuning ramp took 5 us.
@@ -240,7 +535,7 @@ EN.
 
 ## Bench run times
 
-One ngspice run on one thread at tt, from `signoff sim signoff/aon_vco.toml BENCH --corner tt
+For the first cut's benches, one ngspice run on one thread at tt, from `signoff sim signoff/aon_vco.toml BENCH --corner tt
 --samples 0 -j 1`, with at most one other such run on the machine, in seconds (a record, not a
 timed test). The tune and supply benches run once per temperature of their rows.
 
@@ -258,5 +553,8 @@ timed test). The tune and supply benches run once per temperature of their rows.
 | tune_hi | 27 (0 °C), 55 (27 °C), 37 (70 °C) |
 | tune_lo | 28 (0 °C), 57 (27 °C), 35 (70 °C) |
 
-The whole `signoff run` (all corners, 20 mismatch samples for each duty row) is timed in the
-README.
+Revision 2 lengthened the runs so that every window opens after the restorers settle (tuning
+6.5 and 65 us, main, supply and duty 2.6 and 28 us, current 2.2 and 28 us). The whole `signoff
+run` of signoff/aon_vco.toml (all corners, 20 mismatch samples for each duty row, the planted
+fault) then took 5.6 minutes on 8 cores with `-j 7`, and each block configuration about one
+minute.
