@@ -115,7 +115,8 @@ script (LVS).
 The rows that are not met, and the parts not built yet (the Verilog-A model, its bench and its
 fault, the datasheet), are listed with their reasons in `signoff/pending`, which `make test`
 prints. `signoff run` on signoff/aon_vco.toml took 5.6 minutes on 8 cores (`-j 7`), and the two
-block configurations about one minute each. Every verdict is SIGNOFF OPEN or PASS: nothing is
+block configurations about one minute each; `.ci/run` on a clean clone, with the layouts, the
+unit tests and all three configurations, took 6.9 minutes. Every verdict is SIGNOFF OPEN or PASS: nothing is
 signed off until every row is met.
 
 ## Sign-off
