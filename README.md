@@ -88,7 +88,7 @@ high) and fast (ff, 1.98 V, R and C low); rows with temperatures run each corner
 | tune_hi_max | at least 12.5 MHz | 14.34, 13.85, 13.02 | 13.69, 13.34, 12.60 | 13.89, 13.43, 12.59 | met |
 | current_hi | at most 3 µA | 2.983 | | | met (tt only) |
 | current_lo | at most 0.6 µA | 0.310 | | | met (tt only) |
-| current_lo_stretch | at most 0.3 µA | 0.310 | | | missed (stretch goal) |
+| current_lo_stretch | at most 0.3 µA | 0.310 | | | missed (stretch goal, gates nothing; 0.257 in the first cut) |
 | startup_hi | at most 20 periods of 100 ns | 6.90 | 14.12 | 0.37 | met |
 | startup_lo | at most 20 periods of 1 µs | 0.19 | 1.29 | 0.11 | met |
 | supply_hi | at most 5% | 1.74, 2.09 | 0.63, 0.89 | 2.31, 2.81 | met |
@@ -116,8 +116,8 @@ The rows that are not met, and the parts not built yet (the Verilog-A model, its
 fault, the datasheet), are listed with their reasons in `signoff/pending`, which `make test`
 prints. `signoff run` on signoff/aon_vco.toml took 5.6 minutes on 8 cores (`-j 7`), and the two
 block configurations about one minute each; `.ci/run` on a clean clone, with the layouts, the
-unit tests and all three configurations, took 6.9 minutes. Every verdict is SIGNOFF OPEN or PASS: nothing is
-signed off until every row is met.
+unit tests and all three configurations, took 6.9 minutes. Every verdict is SIGNOFF OPEN or
+PASS: nothing is signed off until every row is met.
 
 ## Sign-off
 
