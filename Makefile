@@ -41,24 +41,20 @@ build/layout/%.mag: layout/%.tcl layout/common.tcl circuit/%.spice
 layout-png: layout
 	for cell in $(LAYOUT_CELLS); do $${PYTHON_EXE:-python3} layout/render.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
-# Operating point, node capacitance, swing and tail current of delay cell B in the whole IP, at the
-# typical corner (tt, 27 C, 1.8 V) and the slow corner (ss, 0 C, 1.62 V). A record for the design
+# Operating point, node capacitance, swing and tail current of delay cell B in the whole IP, at
+# tt and slow as tools/corner.py defines them (the sign-off corners). A record for the design
 # notes, not a sign-off run: any ngspice error stops it.
-PDK_ROOT ?= /opt/pdk
-CELL_OP_CORNERS := tt:tt:27:1.8 slow:ss:0:1.62
+CELL_OP_CORNERS := tt slow
 cell-op: netlists
 	@mkdir -p build/cell_op
-	@for spec in $(CELL_OP_CORNERS); do \
-	  name=$${spec%%:*}; rest=$${spec#*:}; process=$${rest%%:*}; rest=$${rest#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
+	@for name in $(CELL_OP_CORNERS); do \
 	  deck=build/cell_op/$$name.sp; \
-	  { echo "* cell_op at $$name: $$process, $$temp C, $$vdd V"; \
-	    echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$process"; \
-	    echo ".temp $$temp"; echo ".param vdd=$$vdd"; echo ".option method=gear"; \
+	  { echo "* cell_op at $$name"; $(PYTHON) tools/corner.py $$name || exit 1; echo ".option method=gear"; \
 	    for cell in bias_mirror delay_cell level_restorer output_buffer; do echo ".include $(CURDIR)/circuit/$$cell.spice"; done; \
 	    echo ".include $(CURDIR)/bench/cell_op.sp"; } > $$deck; \
 	  (cd build/cell_op && ngspice -b $$name.sp > $$name.log 2>&1) || { echo "cell-op: ngspice failed at $$name"; exit 1; }; \
 	  if grep -q -i "error" build/cell_op/$$name.log; then grep -i error build/cell_op/$$name.log; echo "cell-op: errors at $$name"; exit 1; fi; \
-	  echo "== $$name ($$process, $$temp C, $$vdd V)"; \
+	  echo "== $$name ($$(sed -n 2p $$deck | cut -c3-))"; \
 	  sed -n '/^operating point of cell B/,/^node voltages/p' build/cell_op/$$name.log; \
 	  grep -E "^(node capacitance|swing of BP|tail current)" build/cell_op/$$name.log; \
 	done
@@ -76,12 +72,12 @@ ring:
 	  (cd $$folder && rm -f ring_*.txt && ngspice -b ring.sp > ring.log 2>&1) || { echo "ring: ngspice failed in $$folder"; return 1; }; \
 	  if grep -q -i "error" $$folder/ring.log; then grep -i error $$folder/ring.log; echo "ring: errors in $$folder"; return 1; fi; }; \
 	for corner in $(RING_CORNERS); do \
-	  run $$corner $$corner || exit 1; echo "== $$corner"; $(PYTHON) tools/clockmeas.py ring --folder build/ring/$$corner || exit 1; \
+	  run $$corner $$corner || exit 1; echo "== $$corner"; $(PYTHON) tools/clockmeas.py ring --windows settle=2.4e-6 --folder build/ring/$$corner || exit 1; \
 	done; \
 	echo "== tt, mismatch draws at 1.8 V"; \
 	for seed in $(RING_SEEDS); do \
 	  run mismatch_$$seed tt "--seed $$seed" || exit 1; \
-	  $(PYTHON) tools/clockmeas.py ring --folder build/ring/mismatch_$$seed | sed -n "s/^ring_vdd_1.8 /seed $$seed /p"; \
+	  $(PYTHON) tools/clockmeas.py ring --windows settle=2.4e-6 --folder build/ring/mismatch_$$seed | sed -n "s/^ring_vdd_1.8 /seed $$seed /p"; \
 	done
 
 # Current by block (bench/blocks.sp) at the top of both ranges, tt, schematic.

@@ -3,8 +3,8 @@
 import pathlib
 import sys
 
-# Converter shares, in splitter units of the converter leg (about 5 nA each on the high range).
-# Each tail carries 2 * SINK_STACK times what reaches the PMOS mirror, about 100 nA per unit.
+# Converter shares, in splitter units of the converter leg (about 4 nA each on the high range).
+# Each tail carries a little over 2 * SINK_STACK times what reaches the PMOS mirror.
 FIXED_UNITS = 2
 
 # Control pairs: splitter units, then the VCTRL and VREF sides as (lvt units, nfet units).
@@ -19,7 +19,7 @@ PAIRS = [
 # Series units under the splitters. The converter leg carries about 100 nA / (stack + 1 / splitters).
 CONVERTER_STACK = 4
 
-# Series units in the converter diode's sink, a copy of a tail sink at the same current density.
+# Series units in the converter diode's sink, a copy of a tail sink drawn 15% longer (see below).
 SINK_STACK = 5
 
 # Series units in the reference stack. They set the range ratio, about 1.75 times the count
@@ -115,20 +115,17 @@ def netlist():
     net.add("* restorer and buffer legs")
     for port, count, series, copies in LEGS:
         tag = port.lower()
+        gate, cascode_gate, unit = ("NG", "NC", "tail sink unit") if copies == "tail" else ("line", "line", "unit")
         net.device(f"S{port}", port, "EN", f"{tag}_drain", "switch")
         for i in range(count):
-            if copies == "tail":
-                top = f"{tag}_{i + 1}_stack"
-                net.stack(f"{port}{i + 1}S", series, top, "NG", "VSS", "unit",
-                          f"tail sink unit, {series} in series for 1/{series} of its current")
-                net.device(f"{port}{i + 1}C", f"{tag}_drain", "NC", top, "lvt", "lvt unit, the tail cascode")
-            elif series == 1:
+            if copies == "line" and series == 1:
                 net.self_cascode(f"{port}{i + 1}", f"{tag}_drain", "line", "VSS")
-            else:
-                top = f"{tag}_{i + 1}_stack"
-                net.stack(f"{port}{i + 1}S", series, top, "line", "VSS", "unit",
-                          f"unit, {series} in series for 1/{series} of the line current")
-                net.device(f"{port}{i + 1}C", f"{tag}_drain", "line", top, "lvt")
+                continue
+            top = f"{tag}_{i + 1}_stack"
+            share = "its current" if copies == "tail" else "the line current"
+            net.stack(f"{port}{i + 1}S", series, top, gate, "VSS", "unit", f"{unit}, {series} in series for 1/{series} of {share}")
+            net.device(f"{port}{i + 1}C", f"{tag}_drain", cascode_gate, top, "lvt",
+                       "lvt unit, the tail cascode" if copies == "tail" else None)
     net.add()
 
     net.add("* converter leg")

@@ -90,8 +90,8 @@ whole IP with the delay cell and bias block extracted unless a row says otherwis
        both on gate lines from the converter's diodes, and only the pair's sources, the sink
        and the MIM touch the tail. At a 0.3 V tail the sink keeps 6.1 to 6.6 UT and the
        cascode 3.9 to 6.5 UT at tt, slow and fast (bench/bias.sp); in the ring at slow the
-       cascode drops to 3.3 UT at the lowest point of the tail (``make cell-op``). The tail
-       current moves 0.3 to 0.7% over VDD.
+       cascode keeps 3.9 UT at its least (``make cell-op``), 0.1 UT short of the aim. The
+       tail current moves 0.3 to 0.7% over VDD.
      - supply_hi, supply_lo; bench/bias.sp; ``make cell-op``
    * - R10
      - Model at 0.6 V: coarse, linearly interpolated tables miss by 3.8%.
@@ -103,7 +103,7 @@ whole IP with the delay cell and bias block extracted unless a row says otherwis
      - Slow corner: loads at L >= 0.5 um leave the tail without headroom.
      - moderate
      - Loads at L = 0.5 um after all, for matching. At slow the tail sits at 0.24 V at the
-       balanced point and falls to 0.21 V in the swing, the sink keeps 0.15 V and the
+       balanced point and stays above that in the swing, the sink keeps 0.15 V and the
        cascode 0.09 V (``make cell-op``, schematic).
      - tune_* and startup_* at slow; ``make cell-op``
    * - R12

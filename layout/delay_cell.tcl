@@ -39,6 +39,15 @@ proc riser_foot {x y} {
     via $x $y
 }
 
+# Two strips joined on metal1 at height y; returns the x of the bar between them
+proc bridge {from to y} {
+    foreach x [list $from $to] {
+        contact $x $y
+    }
+    layout::hwire metal1 $y $from $to 0.14
+    return [expr {($from + $to) / 2.0}]
+}
+
 # Minimum-width wire through every x in xs, ends included
 proc link {layer y xs} {
     set xs [lsort -real $xs]
@@ -154,13 +163,7 @@ set center [dict get $nc1 right]
 # MID: sink drain to cascode source on each inner bar, the two sides joined on metal2
 set mid_y [expr {$gate_tail + 0.34}]
 foreach sink [list $ns1 $ns2] cascode [list $nc1 $nc2] {
-    set from [layout::strip $sink D]
-    set to [layout::strip $cascode S]
-    foreach x [list $from $to] {
-        contact $x $contact_tail
-    }
-    layout::hwire metal1 $contact_tail $from $to 0.14
-    set bar [expr {($from + $to) / 2.0}]
+    set bar [bridge [layout::strip $sink D] [layout::strip $cascode S] $contact_tail]
     layout::vwire metal1 $bar $contact_tail $mid_y 0.14
     layout::via1 $bar $mid_y
     lappend mid_xs $bar
@@ -168,10 +171,7 @@ foreach sink [list $ns1 $ns2] cascode [list $nc1 $nc2] {
 layout::hwire metal2 $mid_y {*}$mid_xs 0.14
 
 # Cascode drains meet on the centre bar
-foreach x [list [layout::strip $nc1 D] [layout::strip $nc2 D]] {
-    contact $x $contact_tail
-}
-layout::hwire metal1 $contact_tail [layout::strip $nc1 D] [layout::strip $nc2 D] 0.14
+bridge [layout::strip $nc1 D] [layout::strip $nc2 D] $contact_tail
 
 # NC bridges the two cascode gates; NG joins the sinks on metal2
 foreach device [list $nc1 $nc2 $ns1 $ns2] {
@@ -191,13 +191,7 @@ set inp_y [expr {$pair_y - 0.3}]
 
 # TAIL: source pairs on their bars, down to a metal1 link that meets the cascode drains
 foreach left [list $nip1 $nin2] right [list $nin1 $nip2] {
-    set from [layout::strip $left S]
-    set to [layout::strip $right S]
-    foreach x [list $from $to] {
-        contact $x $contact_pair
-    }
-    layout::hwire metal1 $contact_pair $from $to 0.14
-    set bar [expr {($from + $to) / 2.0}]
+    set bar [bridge [layout::strip $left S] [layout::strip $right S] $contact_pair]
     layout::vwire metal1 $bar $tail_link_y $contact_pair 0.14
     lappend tail_xs $bar
 }

@@ -75,11 +75,6 @@ def frequency(time, value, level, start, stop, least=3):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def period_frequencies(time, value, level, start, stop, least=3):
-    """One frequency for each whole period in the window."""
-    return 1 / np.diff(rising_edges(time, value, level, start, stop, least))
-
-
 def duty(time, value, level, start, stop, least=3):
     """High time over whole periods, as a fraction."""
     edges = rising_edges(time, value, level, start, stop, least)
@@ -297,6 +292,7 @@ WINDOWS = {
     "duty": ("settle",),
     "main": ("settle_hi", "settle_lo"),
     "restorer_start": ("release",),
+    "ring": ("settle",),
 }
 
 
@@ -346,7 +342,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     if options.bench == "ring":
         try:
-            rows = ring_record(options.folder, 2.4e-6)
+            rows = ring_record(options.folder, parse_windows(options.windows, WINDOWS["ring"])["settle"])
         except MeasureError as error:
             print(f"clockmeas: ring: {error}", file=sys.stderr)
             return 1

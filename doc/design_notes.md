@@ -132,7 +132,7 @@ hardest: supply_lo at slow read 6.4% at 0 C and 4.4% at 70 C with the old window
 0.06% once settled (`signoff sim ... supply_lo --corner slow`, deck lengthened to 32 us).
 
 **The restorer start-up bench moved to the real ring.** The bench drove the restorers with an
-ideal 10 MHz pulse of 0.45 V. The new cell swings 0.32 V at tt and 0.58 V at slow (`make
+ideal 10 MHz pulse of 0.45 V. The new cell swings 0.32 V at tt and 0.6 V at slow (`make
 cell-op`), and at slow 10 MHz is above the middle of the span (6.7 MHz at VCTRL 0.6 V). With 0.3
 V and 0.45 V ideal inputs at slow CKP stayed above 0.5 V, because the off diode of the
 restorer's load decays only logarithmically and its copy keeps pulling up. The bench now runs
@@ -514,13 +514,19 @@ Slow (ss, 0 °C, 1.62 V):
 | XPDP1 to XPXN4 | PMOS load units | 24.4 | 0.854 | 0.854 | 1.016 | 18.3 |
 
 Nodes: BP = BN 0.766 V, TAIL 0.242 V, MID 0.149 V, NG 0.611 V, NC 0.699 V. Node capacitance of
-BP 35.4 fF. Running: BP swings 0.596 V (0.645 to 1.241 V), the tail averages 376 nA, TAIL stays
-above 0.206 V and MID above 0.128 V.
+BP 35.6 fF. Running: BP swings 0.637 V (0.642 to 1.278 V), the tail averages 374 nA, TAIL stays
+above 0.245 V and MID above 0.129 V.
+
+The corners are tools/corner.py's, as in the sign-off runs, so slow has R and C high. An earlier
+run of this record loaded slow from the kit's plain ss section, with nominal R and C, and read
+a lower swing and a tail that dipped to 0.206 V; the operating point at the balanced point was
+the same.
 
 What this shows for the review: no series PMOS tail (R3). At slow the sink keeps 0.149 V (6.3
-UT) and the cascode 0.092 V (3.9 UT) at the balanced point, and the cascode falls to 0.078 V (3.3
-UT) where the tail dips in the swing, so the aim of 4 UT across each tail device is missed by the
-cascode at slow by 0.1 to 0.7 UT. The frequency does not show it: the supply rows hold at slow.
+UT) and the cascode 0.092 V (3.9 UT) at the balanced point, which is their least, since the
+tail never falls below its balanced value in the swing. The aim of 4 UT across each tail device
+is missed by the cascode at slow by 0.1 UT. The frequency does not show it: the supply rows hold
+at slow.
 Stage B carries 34.7 fF at tt, most of it the six W 2 L 0.5 load units that matching asks for.
 
 **Bench runs took up to two and a half minutes.** Every bench first powered the IP up and waited
