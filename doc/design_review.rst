@@ -6,8 +6,9 @@ kit's model cards. The first gave R1 to R13 and the second S1 and S2. The third 
 revision of the plan that followed the first cut (a defined tail, the converter in the bias
 block, duty under mismatch, the current budget) and gave D1 to D4. Each row names the failing
 case, how serious it is, what the design does about it, and the bench or run that covers it.
-Rows marked *open* are in ``signoff/pending`` or in the design notes. Figures are from the
-whole IP with the delay cell and bias block extracted unless a row says otherwise.
+Rows marked *open* are in ``signoff/pending`` or in the design notes. Figures are from
+``signoff run signoff/aon_vco.toml``, on the whole IP with the delay cell and bias block
+extracted and the restorers and buffer on their schematics, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
