@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check-netlists unit sim cell-op ring current crossings layout layout-png test pending clean
+.PHONY: all netlists check-netlists unit sim cell-op ring current crossings noise records datasheet layout layout-png test pending clean
 
 all: netlists
 
@@ -94,6 +94,30 @@ current: netlists
 # against the transistor corner), schematic. A design record, not a sign-off run.
 crossings: netlists
 	$(PYTHON) tools/crossings.py
+
+# Phase noise and jitter estimate at tt, slow and fast on both ranges, VCTRL 0.6 V, schematic:
+# .noise of one delay cell at its balanced point (bench/noise_cell.sp) and the ring's transitions
+# and tail current in the whole IP (bench/noise_ring.sp). Writes doc/records/noise.csv.
+noise: netlists
+	$(PYTHON) tools/noise_estimate.py
+
+# Records through the phase-domain model at tt, slow and fast and at 0, 27 and 70 C: tuning curve
+# and supply current at every 0.01 V of VCTRL, frequency at every 0.01 V of VDD. The model bench
+# runs through signoff on the drawn blocks and leaves a model card in each run folder.
+RECORD_RUN ?= make records, $(shell date -u +%Y-%m-%d)
+# signoff sim also judges the typical-only rows at every corner here and then exits 1, so its
+# status is printed and not used; model_records.py fails unless all nine runs left their card.
+records: netlists layout
+	@signoff sim signoff/aon_vco.toml model --corner tt,slow,fast --at temp=0,27,70 -j 6 --out build/records/signoff; \
+	  echo "records: signoff sim exited with $$?"
+	$(PYTHON) tools/model_records.py build/records/signoff --run "$(RECORD_RUN)" --out doc/records
+
+# The datasheet's figures from the records and the last `signoff run` of signoff/aon_vco.toml
+# (build/signoff/aon_vco); the results table goes to build/datasheet_table.md.
+SIGNOFF_RUN ?= signoff run, $(shell date -u +%Y-%m-%d)
+datasheet:
+	@mkdir -p build
+	$(PYTHON) tools/datasheet_plots.py --run "$(SIGNOFF_RUN)" --kind "extracted delay cell and bias block, other blocks schematic" --out doc > build/datasheet_table.md
 
 test: check-netlists unit layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -1,0 +1,35 @@
+* aon_vco phase-domain model at VCTRL 0.6 V on both ranges, in the whole IP's sources and load
+* tools/model_bench.py puts the corner header, pre_osdi of the compiled model and the model card
+* (aon_vco_card.spice, .model aon_vco_card) ahead of this body. The windows are the whole IP's.
+.param supply={vdd} en_time=0.2u range_level={vdd}
+
+VDD vdd 0 {supply}
+VEN en_source 0 pwl(0 0 {en_time} 0 {en_time+1n} {supply})
+REN en_source en 1k
+VRANGE range_source 0 {range_level}
+RRANGE range_source range 1k
+VCTRL vctrl_source 0 0.6
+RCTRL vctrl_source vctrl 10k
+VBENCH bench 0 {supply}
+IREF bench iref 100n
+RIREF bench iref 1g
+
+NDUT vdd 0 iref vctrl en range clk aon_vco_card
+CLOAD clk 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) i(vdd)
+tran 0.1n 2.6u 0 0.1n
+wrdata model_run_hi.txt v(clk) i(vdd)
+destroy all
+alterparam range_level=0
+alterparam en_time=2u
+reset
+save v(clk) i(vdd)
+tran 1n 28u 0 1n
+wrdata model_run_lo.txt v(clk) i(vdd)
+.endc
+.end

@@ -71,53 +71,73 @@ Both drawn blocks are built by one Magic script each from the kit's device gener
 layout`), and `signoff` extracts them for capacitance and simulates the extraction in every bench.
 Their pictures are doc/delay_cell_layout.png and doc/bias_mirror_layout.png.
 
+## Behavioural model
+
+model/aon_vco.va is a phase-domain model for OpenVAF with the IP's pins. Its phase is integrated
+on an internal node at the frequency that its tables give for VCTRL and RANGE, with no event
+function, and CLK is a smooth function of the phase. The tables and every other parameter come
+from block runs at the corner in use: the model bench (`signoff` bench `model`,
+tools/model_bench.py) simulates the drawn bias block and delay cell with the restorers and the
+buffer, writes the model card into its run folder, and compares the model with the whole IP at
+VCTRL 0.6 V. doc/datasheet.md (Behavioural model) says how to load it.
+
 ## Results
 
 Every figure below is from `signoff run signoff/aon_vco.toml` as `make test` runs it (ngspice 45,
-the kit's models from `libs.tech/combined`), with the delay cell and the bias block drawn and
-extracted for capacitance, and the restorers, the buffer and the wiring between blocks on their
-schematics with estimated wire loads. The corners are tt (1.8 V), slow (ss, 1.62 V, R and C
-high) and fast (ff, 1.98 V, R and C low); rows with temperatures run each corner at 0, 27 and
-70 °C, and the other rows run slow at 0 °C and fast at 70 °C.
+the kit's models from `libs.tech/combined`), run on 2026-12-25. The kind column says what was
+simulated: "extracted" is the delay cell and the bias block drawn and extracted for capacitance,
+with the restorers, the buffer and the wiring between blocks on their schematics with estimated
+wire loads; "model" is the phase-domain model, made by the model bench from those block runs at
+the same corner. The corners are tt (1.8 V), slow (ss, 1.62 V, R and C high) and fast (ff,
+1.98 V, R and C low); rows with temperatures run each corner at 0, 27 and 70 °C, and the other
+rows run slow at 0 °C and fast at 70 °C.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| tune_lo_min | at most 0.8 MHz | 0.535, 0.489, 0.441 | 0.501, 0.470, 0.429 | 0.521, 0.475, 0.429 | met |
-| tune_lo_max | at least 1.25 MHz | 1.555, 1.452, 1.319 | 1.434, 1.355, 1.256 | 1.565, 1.451, 1.306 | met |
-| tune_hi_min | at most 8 MHz | 5.27, 5.01, 4.65 | 4.99, 4.78, 4.47 | 5.16, 4.90, 4.52 | met |
-| tune_hi_max | at least 12.5 MHz | 14.34, 13.85, 13.02 | 13.69, 13.34, 12.60 | 13.89, 13.43, 12.59 | met |
-| current_hi | at most 3 µA | 2.983 | | | met (tt only) |
-| current_lo | at most 0.6 µA | 0.310 | | | met (tt only) |
-| current_lo_stretch | at most 0.3 µA | 0.310 | | | missed (stretch goal, gates nothing; 0.257 in the first cut) |
-| startup_hi | at most 20 periods of 100 ns | 6.90 | 14.12 | 0.37 | met |
-| startup_lo | at most 20 periods of 1 µs | 0.19 | 1.29 | 0.11 | met |
-| supply_hi | at most 5% | 1.74, 2.09 | 0.63, 0.89 | 2.31, 2.81 | met |
-| supply_lo | at most 5% | 2.11, 2.33 | 0.22, 0.90 | 3.22, 3.27 | met |
-| duty_hi | 45 to 55% | 49.58 | 50.13 | 50.55 | met |
-| duty_hi_mismatch | 45 to 55%, 20 samples | 9 samples without CLK, the others 15.3 to 84.9% | | | open |
-| duty_lo | 45 to 55% | 49.43 | 49.74 | 53.56 | met |
-| duty_lo_mismatch | 45 to 55%, 20 samples | 11 samples without CLK, the others 25.9 to 91.5% | | | open |
-| main_typical_hi | 8 to 12.5 MHz | 9.364 | | | met (tt only) |
-| main_typical_lo | 0.8 to 1.25 MHz | 0.990 | | | met (tt only) |
-| main_swing | at least 90% of VDD | 101.0 | 100.9 | 100.7 | met |
-| restorer_start | 1 = started | 1 | 1 | 1 | met |
-| model_agreement | at most 5% | no model yet | | | open |
+| row | kind | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|---|
+| tune_lo_min | extracted | at most 0.8 MHz | 0.535, 0.489, 0.441 | 0.501, 0.470, 0.429 | 0.521, 0.475, 0.429 | met |
+| tune_lo_max | extracted | at least 1.25 MHz | 1.555, 1.452, 1.319 | 1.434, 1.355, 1.256 | 1.565, 1.451, 1.306 | met |
+| tune_hi_min | extracted | at most 8 MHz | 5.27, 5.01, 4.65 | 4.99, 4.78, 4.47 | 5.16, 4.90, 4.52 | met |
+| tune_hi_max | extracted | at least 12.5 MHz | 14.34, 13.85, 13.02 | 13.69, 13.34, 12.60 | 13.89, 13.43, 12.59 | met |
+| current_hi | extracted | at most 3 µA | 2.983 | | | met (tt only) |
+| current_lo | extracted | at most 0.6 µA | 0.310 | | | met (tt only) |
+| current_lo_stretch | extracted | at most 0.3 µA | 0.310 | | | missed (stretch goal, gates nothing; 0.257 in the first cut) |
+| startup_hi | extracted | at most 20 periods of 100 ns | 6.90 | 14.12 | 0.37 | met |
+| startup_lo | extracted | at most 20 periods of 1 µs | 0.19 | 1.29 | 0.11 | met |
+| supply_hi | extracted | at most 5% | 1.74, 2.09 | 0.63, 0.89 | 2.31, 2.81 | met |
+| supply_lo | extracted | at most 5% | 2.11, 2.33 | 0.22, 0.90 | 3.22, 3.27 | met |
+| duty_hi | extracted | 45 to 55% | 49.58 | 50.13 | 50.55 | met |
+| duty_hi_mismatch | extracted | 45 to 55%, 20 samples | 9 samples without CLK, the others 15.3 to 84.9% | | | open |
+| duty_lo | extracted | 45 to 55% | 49.43 | 49.74 | 53.56 | met |
+| duty_lo_mismatch | extracted | 45 to 55%, 20 samples | 11 samples without CLK, the others 25.9 to 91.5% | | | open |
+| main_typical_hi | extracted | 8 to 12.5 MHz | 9.364 | | | met (tt only) |
+| main_typical_lo | extracted | 0.8 to 1.25 MHz | 0.990 | | | met (tt only) |
+| main_swing | extracted | at least 90% of VDD | 101.0 | 100.9 | 100.7 | met |
+| restorer_start | extracted | 1 = started | 1 | 1 | 1 | met |
+| model_agreement | model against extracted | at most 5% | 0.47 | 1.27 | 0.37 | met |
+| model_typical_hi | model | 8 to 12.5 MHz | 9.320 | | | met (tt only) |
+| model_typical_lo | model | 0.8 to 1.25 MHz | 0.994 | | | met (tt only) |
 
-Tuning figures are in MHz at 0, 27 and 70 °C; supply figures at 0 and 70 °C. The drawn blocks'
-own configurations: signoff/delay_cell.toml (tune_hi_max with the delay cell extracted among
-the other schematics) gives 12.59 MHz at worst (fast, 70 °C) and ends SIGNOFF PASS;
+Tuning figures are in MHz at 0, 27 and 70 °C; supply figures at 0 and 70 °C. model_typical_hi
+and model_typical_lo are rows of signoff/aon_vco.toml that hold the model's own centre
+frequency, the twins of main_typical_hi and main_typical_lo. The drawn blocks' own
+configurations: signoff/delay_cell.toml (tune_hi_max with the delay cell extracted among the
+other schematics) gives 12.59 MHz at worst (fast, 70 °C) and ends SIGNOFF PASS;
 signoff/bias_mirror.toml (current_hi with the bias block extracted among the other schematics)
 gives 3.09 µA, because the schematic delay cell runs faster than the drawn one, and stays open.
-Both planted faults are caught: a sink stack one unit short in the bias block's generator
-(main_typical_hi falls to 7.69 MHz) and a via that shorts NG to NC in the delay cell's layout
-script (LVS).
 
-The rows that are not met, and the parts not built yet (the Verilog-A model, its bench and its
-fault, the datasheet), are listed with their reasons in `signoff/pending`, which `make test`
-prints. `signoff run` on signoff/aon_vco.toml took 5.6 minutes on 8 cores (`-j 7`), and the two
-block configurations about one minute each; `.ci/run` on a clean clone, with the layouts, the
-unit tests and all three configurations, took 6.9 minutes. Every verdict is SIGNOFF OPEN or
-PASS: nothing is signed off until every row is met.
+Three planted faults are caught: a sink stack one unit short in the bias block's generator
+(main_typical_hi falls to 7.69 MHz), a tail capacitor entered as a 4.3 µm square instead of
+3.3 µm in the delay cell (the model made from the drawn cell runs at 6.09 MHz, and
+model_typical_hi fails), and a via that shorts NG to NC in the delay cell's layout script (LVS).
+
+doc/datasheet.md gives the tuning curves, supply current, disabled current, start-up time, duty
+cycle, frequency against VDD and a jitter estimate per corner and temperature, with the model's
+curves at 0.01 V steps from `make records`.
+
+The rows that are not met are listed with their reasons in `signoff/pending`, which `make test`
+prints. `signoff run` on signoff/aon_vco.toml took 12.3 minutes on 8 cores (`-j 7`), most of it
+the model bench (about four minutes a corner), and the two block configurations about one minute
+each. Every verdict is SIGNOFF OPEN or PASS: nothing is signed off until every row is met.
 
 ## Sign-off
 
@@ -129,8 +149,8 @@ that failed is listed in `signoff/pending`, which `make test` prints at the end.
 
 ## Use
 
-The project needs ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `PDK_ROOT`,
-Python 3.11 with the packages in `requirements.txt`, and `signoff`.
+The project needs ngspice 45, Magic, Netgen, KLayout and OpenVAF, the sky130A kit under
+`PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`.
 
 | command | what it does |
 |---|---|
@@ -140,6 +160,9 @@ Python 3.11 with the packages in `requirements.txt`, and `signoff`.
 | `make cell-op` | the operating point, node capacitance, swing and tail current of delay cell B in the whole IP at tt and slow (a design record) |
 | `make current` | the current of each block at the top of both ranges at tt, schematic (a design record) |
 | `make crossings` | restorer_start, main, tune_hi and tune_lo at the crossing corners that the sign-off corners leave out, schematic (a design record) |
+| `make noise` | an estimate of cycle jitter and phase noise at tt, slow and fast on both ranges, from .noise of one delay cell at its balanced point and the ring's transitions in the whole IP, schematic; writes doc/records/noise.csv (a design record) |
+| `make records` | runs the model bench at tt, slow and fast and at 0, 27 and 70 °C, and the model at every 0.01 V of VCTRL and of VDD; writes doc/records/ (tuning, current, disabled current, supply, agreement) |
+| `make datasheet` | draws the datasheet's figures into doc/ from doc/records/ and the last `signoff run` of signoff/aon_vco.toml, and writes its results table to build/datasheet_table.md |
 | `make test` | checks that the generated netlist matches its script, runs the unit tests of tools/, draws the layouts, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `.ci/run` installs what it can, checks the rest, and calls `make test`.
@@ -150,8 +173,9 @@ Python 3.11 with the packages in `requirements.txt`, and `signoff`.
 |---|---|
 | circuit/ | one subcircuit a file; bias_mirror.spice is typed out by bias_mirror.py |
 | layout/ | the Magic scripts that draw delay_cell and bias_mirror from the kit's generators, their shared procedures, and the renderer of the pictures |
-| bench/ | ngspice decks, one a bench, dut.inc, the IP as the benches load it, and the design-record decks (ring, cell_op, bias, blocks) |
-| tools/ | clockmeas.py, which measures the waveforms that the benches write; corner.py, the model header of a corner for the record decks; crossings.py |
+| model/ | aon_vco.va, the phase-domain Verilog-A model for OpenVAF |
+| bench/ | ngspice decks, one a bench, dut.inc, the IP as the benches load it, the model bench's decks (model_table, model_run, model_ip), and the design-record decks (ring, cell_op, bias, blocks, noise_cell, noise_ring) |
+| tools/ | clockmeas.py, which measures the waveforms that the benches write; model_bench.py, the model bench; model_records.py and noise_estimate.py, the records; datasheet_plots.py, the datasheet's figures; corner.py, the model header of a corner for the record decks; crossings.py |
 | tests/ | unit tests of the measurements, with their input cases in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the three configurations, the copies of the locked limits, and the pending list |
-| doc/ | design review, design notes (failures with cause and fix, operating points, crossings, currents), layout pictures |
+| doc/ | datasheet.md and its figures, design review, design notes (failures with cause and fix, operating points, crossings, currents, the model), layout pictures, and the generated records in doc/records/ |

@@ -481,6 +481,61 @@ and `reset`.
 was read as the variable `level.txt`, so the first runs of the current, supply and duty benches
 wrote nothing and their rows were not measured. Fix: `{$level}`.
 
+## Phase-domain model
+
+model/aon_vco.va integrates the clock's phase on an internal node at the frequency that its tables
+give for VCTRL and RANGE, with no event function. The model bench (bench `model` of
+signoff/aon_vco.toml, tools/model_bench.py) builds those tables at each corner from the bias
+block and delay cell as extracted and the restorers and buffer as schematics. One deck
+(bench/model_table.sp) steps VCTRL from 0.2 to 1.0 V in 0.1 V holds on both ranges, with the
+buffer on its own supply so that its charge per cycle is read apart, repeats the steps with EN low
+for the disabled current, runs VCTRL 0.6 V at 1.62, 1.8 and 1.98 V for the supply terms, and
+sweeps IREF by DC for the input pin. The bench then compiles the model, runs it and the whole IP
+at VCTRL 0.6 V (bench/model_run.sp and bench/model_ip.sp, both in the main bench's sources), and
+prints the frequencies and the worse error of the two ranges. It takes about four minutes a
+corner on one thread.
+
+| corner (sign-off run) | high range, model / IP (MHz) | low range, model / IP (MHz) | model.error_pct |
+|---|---|---|---|
+| tt | 9.320 / 9.364 | 0.9938 / 0.9898 | 0.47 |
+| slow | 7.732 / 7.831 | 0.8347 / 0.8323 | 1.27 |
+| fast | 9.793 / 9.815 | 1.0260 / 1.0222 | 0.37 |
+
+`make records` runs the same bench at 0, 27 and 70 °C at each corner, and every case stays under
+1.3% (doc/records/agreement.csv). The largest error is at slow on the high range, where the
+model reads 1.3% low. The whole IP there is measured 1.4 us after EN and the table 1 us after a
+0.1 V step, and the bias lines are still settling at both.
+
+**The first model ran 1.25% fast.** The benches feed IREF from a 100 nA source with 1 Gohm across
+it, so the pin takes 101.25 nA at its 0.55 V, and the model scaled its frequency by the pin
+current over 100 nA. Fix: the table deck reads the pin current through a 0 V source, and that
+current is the card's i_ref0. The error at tt fell from 1.63% to 0.37% (`signoff sim ... model
+--corner tt`, before and after).
+
+**The bias lines settle for a microsecond after a VCTRL step.** In the first staircase at tt
+(2 us holds), the frequency at 0.5 V still crept up by 0.2% a period at the end of its hold, and
+at 0.2 V the first hold after EN was still falling at 2 us (5.06 MHz). Fix: the first hold lasts
+3 us and each point is read over the second half of its hold.
+
+**A slow ring ran out of edges in a short window.** The first trial of the planted tail-capacitor
+fault (a 4.6 um square) put the high range at 3 MHz at VCTRL 0.3 V, where a 0.8 us window held
+two rising edges and the bench stopped without a figure. Fix: the window is half the hold (1 us),
+and the planted slip is a 4.3 um square, at which the bench measures the model at 6.09 MHz.
+
+**The disabled current depends on VCTRL and RANGE.** The first card took one disabled current
+from the start of the high-range staircase, 0.43 uA at VCTRL 0.2 V, but the low range draws 0.06
+uA there, and the ring's tails, which run with EN low, follow VCTRL. Fix: a second staircase with
+EN low gives a table a range.
+
+**The ngspice variable trap again.** `wrdata model_supply_hi_$level.txt` wrote a file named
+`model_supply_hi_` (see Measurement). Fix: `{$level}`.
+
+**Estimated wire loads cannot stay in a drawn block's schematic.** To bring the schematic delay
+cell nearer the drawn one for signoff/bias_mirror.toml (current_hi reads 3.09 uA there), 3 fF of
+wiring from each output to VDD and 1 fF between the outputs were added to circuit/delay_cell.spice.
+LVS of the drawn cell then failed ("the schematic holds ideal elements, which can't be drawn").
+The loads were taken out again, and the row stays open (Current at the top of the high range).
+
 ## Operating points of the delay cell
 
 From `make cell-op` (bench/cell_op.sp): cell B inside the whole IP, high range, VCTRL 0.6 V,
