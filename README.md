@@ -147,6 +147,36 @@ holds each figure to its limit, extracts the drawn blocks, and checks their DRC 
 line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`, which `make test` prints at the end.
 
+### Release check
+
+`signoff run --release` was run on every configuration on 2026-12-25, with the figures above.
+
+| configuration | verdict | what it still reports |
+|---|---|---|
+| signoff/delay_cell.toml | SIGNOFF PASS | nothing |
+| signoff/aon_vco.toml | SIGNOFF FAIL | duty_hi_mismatch and duty_lo_mismatch; the other 19 rows, the lock and both faults pass |
+| signoff/bias_mirror.toml | SIGNOFF FAIL | current_hi, 3.09 µA |
+
+At a release an open row fails, unless the locked limits mark it out of reach, which only the
+owner of the lock does, after review. These three rows have more than three recorded attempts:
+
+- duty_hi_mismatch and duty_lo_mismatch. Best figure on the IP as it stands: 9 and 11 of 20
+  draws without a CLK edge at one end of the span, the others 15.3 to 84.9% and 25.9 to 91.5%.
+  An earlier restorer lost only 1 of 20 draws (the others 31.1 to 72.1%) but stopped at the fs
+  and sf crossings, so it was not kept. Each CLK edge follows the fall of a different level
+  restorer, whose devices carry tens of nanoamperes, and the spread of ln I of those devices
+  (0.15 to 1.17 over the sizes tried) decides both the edge times and, in some draws, whether a
+  restorer completes its fall. Ten attempts on the restorer and five on the buffer are in the
+  design notes (Under mismatch the restorers, not the ring, lose CLK).
+- bias_mirror:current_hi. Best figure 3.09 µA in signoff/bias_mirror.toml, which simulates the
+  drawn bias block with the delay cell's schematic; with both blocks drawn the same row reads
+  2.98 µA. The schematic cell runs 14% faster than the drawn one at the top of the span, and its
+  wire loads cannot be estimated in the schematic, because LVS refuses ideal elements there.
+  Cutting the tails by the 3% needed would take tune_hi_max, which follows the tail current,
+  below 12.5 MHz at 70 °C, where it has 0.7% margin, and thinner restorer legs slowed the top as
+  well. Three attempts on the current and one on the wire loads are in the design
+  notes (Current at the top of the high range; Phase-domain model).
+
 ## Use
 
 The project needs ngspice 45, Magic, Netgen, KLayout and OpenVAF, the sky130A kit under
@@ -161,7 +191,7 @@ The project needs ngspice 45, Magic, Netgen, KLayout and OpenVAF, the sky130A ki
 | `make current` | the current of each block at the top of both ranges at tt, schematic (a design record) |
 | `make crossings` | restorer_start, main, tune_hi and tune_lo at the crossing corners that the sign-off corners leave out, schematic (a design record) |
 | `make noise` | an estimate of cycle jitter and phase noise at tt, slow and fast on both ranges, from .noise of one delay cell at its balanced point and the ring's transitions in the whole IP, schematic; writes doc/records/noise.csv (a design record) |
-| `make records` | runs the model bench at tt, slow and fast and at 0, 27 and 70 °C, and the model at every 0.01 V of VCTRL and of VDD; writes doc/records/ (tuning, current, disabled current, supply, agreement) |
+| `make records` | runs the model bench at tt, slow and fast and at 0, 27 and 70 °C, and the model at every 0.01 V of VCTRL and of VDD; writes doc/records/ (tuning, current, disabled current, supply, agreement); 9 minutes on 8 cores |
 | `make datasheet` | draws the datasheet's figures into doc/ from doc/records/ and the last `signoff run` of signoff/aon_vco.toml, and writes its results table to build/datasheet_table.md |
 | `make test` | checks that the generated netlist matches its script, runs the unit tests of tools/, draws the layouts, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
