@@ -137,7 +137,8 @@ curves at 0.01 V steps from `make records`.
 The rows that are not met are listed with their reasons in `signoff/pending`, which `make test`
 prints. `signoff run` on signoff/aon_vco.toml took 12.3 minutes on 8 cores (`-j 7`), most of it
 the model bench (about four minutes a corner), and the two block configurations about one minute
-each. Every verdict is SIGNOFF OPEN or PASS: nothing is signed off until every row is met.
+each. `.ci/run` on a clean clone with an empty HOME, with the layouts, the unit tests and all
+three configurations, took 14.3 minutes. Every verdict is SIGNOFF OPEN or PASS: nothing is signed off until every row is met.
 
 ## Sign-off
 
