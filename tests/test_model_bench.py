@@ -106,10 +106,11 @@ def test_reference_fit_rejects_falling_voltage():
         model_bench.reference_fit([90e-9, 110e-9], [0.56, 0.54], 100e-9)
 
 
-@pytest.mark.parametrize("name", ["missing_sweep.txt", "garbled.txt", "empty.txt", "short_row.txt"])
+@pytest.mark.parametrize("name", ["missing_sweep.txt", "garbled.txt", "empty.txt", "short_row.txt", "square_10mhz_40pct.txt"])
 def test_bad_sweep_files_fail(name):
+    # a sweep file's scale is the swept source, so a transient's file is refused too
     with pytest.raises(MeasureError):
-        model_bench.read_sweep(CASES / name)
+        load(CASES / name, scale="i-sweep")
 
 
 # agreement

@@ -15,15 +15,15 @@ class MeasureError(Exception):
 
 # waveform files
 
-def load(path):
+def load(path, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
     lines = path.read_text().split("\n")
     names = lines[0].split() if lines else []
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: first line is not a header starting with 'time'")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path}: first line is not a header starting with '{scale}'")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -41,7 +41,7 @@ def load(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

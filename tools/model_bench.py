@@ -118,26 +118,6 @@ def reference_fit(currents, volts, at):
     return intercept + slope * math.log(at), slope
 
 
-def read_sweep(path, columns=3):
-    """The columns of a wrdata file of a DC sweep: the swept source, then each vector."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such sweep file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines()[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unreadable line '{line.strip()}'") from None
-        if len(rows[-1]) != columns:
-            raise MeasureError(f"{path}:{number}: {len(rows[-1])} values where {columns} are expected")
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two points")
-    return np.array(rows).T
-
-
 def model_card(parameters, name="aon_vco_card"):
     words = [f"{key}={value:.6g}" for key, value in parameters.items()]
     lines = [f".model {name} aon_vco"]
@@ -148,18 +128,10 @@ def model_card(parameters, name="aon_vco_card"):
 
 def card_parameters(tables, vtab, supply_terms, reference, edges):
     parameters = {"vmin": CONTROLS[0], "vstep": 0.1}
-    for range_name in RANGES:
-        for step, row in enumerate(tables[range_name]):
-            parameters[f"f{range_name}{step}"] = row["f"]
-    for range_name in RANGES:
-        for step, row in enumerate(tables[range_name]):
-            parameters[f"i{range_name}{step}"] = row["i_core"]
-    for range_name in RANGES:
-        for step, row in enumerate(tables[range_name]):
-            parameters[f"q{range_name}{step}"] = row["q_buf"]
-    for range_name in RANGES:
-        for step, row in enumerate(tables[range_name]):
-            parameters[f"ioff{range_name}{step}"] = row["i_off"]
+    for prefix, key in (("f", "f"), ("i", "i_core"), ("q", "q_buf"), ("ioff", "i_off")):
+        for range_name in RANGES:
+            for step, row in enumerate(tables[range_name]):
+                parameters[f"{prefix}{range_name}{step}"] = row[key]
     parameters["vtab"] = vtab
     for range_name in RANGES:
         parameters[f"s1{range_name}"], parameters[f"s2{range_name}"] = supply_terms[range_name]
@@ -259,7 +231,11 @@ def build_tables(folder, header, netlist, vdd):
     write_tables(folder / "model_tables.csv", tables, supply_rates)
 
     # the pin takes the bench's 100 nA and its 1 Gohm's share; the tables were made at the middle point
-    sources, volts, pins = read_sweep(folder / "model_iref.txt")
+    sweep = load(folder / "model_iref.txt", scale="i-sweep")
+    for column in ("v(iref)", "i(vpin)"):
+        if column not in sweep:
+            raise MeasureError(f"model_iref.txt: no column {column}")
+    sources, volts, pins = sweep["i-sweep"], sweep["v(iref)"], sweep["i(vpin)"]
     middle = int(np.argmin(abs(sources - 100e-9)))
     reference = (pins[middle], *reference_fit(pins, volts, pins[middle]))
     return card_parameters(tables, vdd, supply_terms, reference, min(edges))

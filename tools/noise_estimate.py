@@ -79,31 +79,20 @@ def flicker_note(offset, knee):
 
 def read_spectrum(path):
     """frequency and onoise_spectrum (V/sqrt(Hz)) of a wrdata file of a .noise run."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: no such noise output")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    names = lines[0].split() if lines else []
-    if not names or names[0] != "frequency" or "onoise_spectrum" not in names:
-        raise NoiseError(f"{path}: first line is not a header with frequency and onoise_spectrum")
-    column = names.index("onoise_spectrum")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise NoiseError(f"{path}:{number}: {len(words)} values where the header has {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: unreadable value in '{line.strip()}'") from None
-    if len(rows) < 10:
-        raise NoiseError(f"{path}: {len(rows)} frequencies, at least 10 needed")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(data[:, [0, column]] <= 0):
-        raise NoiseError(f"{path}: a frequency or density is not finite and positive")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    try:
+        columns = clockmeas.load(path, scale="frequency")
+    except clockmeas.MeasureError as error:
+        raise NoiseError(str(error)) from None
+    if "onoise_spectrum" not in columns:
+        raise NoiseError(f"{path}: no column onoise_spectrum")
+    frequency, density = columns["frequency"], columns["onoise_spectrum"]
+    if len(frequency) < 10:
+        raise NoiseError(f"{path}: {len(frequency)} frequencies, at least 10 needed")
+    if np.any(frequency <= 0) or np.any(density <= 0):
+        raise NoiseError(f"{path}: a frequency or density is not positive")
+    if np.any(np.diff(frequency) <= 0):
         raise NoiseError(f"{path}: frequencies do not rise")
-    return data[:, 0], data[:, column]
+    return frequency, density
 
 
 def white_level(frequency, density, band):
