@@ -98,7 +98,7 @@ extracted and the restorers and buffer on their schematics, unless a row names a
      - Model at 0.6 V: coarse, linearly interpolated tables miss by 3.8%.
      - moderate
      - Tables every 0.1 V, interpolated in log f, with the current of the bias block, ring and
-       restorers and the buffer's charge per cycle. The model is within 0.37 to 1.27% of the
+       restorers and the buffer's charge per cycle. The model is within 0.36 to 1.27% of the
        whole IP at tt, slow and fast.
      - model_agreement; ``make records`` (0, 27 and 70 °C, at most 1.27%)
    * - R11

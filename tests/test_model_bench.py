@@ -145,9 +145,8 @@ def test_model_runs_at_its_table(tmp_path):
     # current is the card's i_ref0 (100 nA and 1.25 nA through 1 Gohm at 0.55 V)
     (tmp_path / "aon_vco_card.spice").write_text(model_bench.model_card(known_card()))
     osdi = model_bench.compile_model(tmp_path)
-    loader = [".control", f"pre_osdi {osdi}", ".endc", ".param vdd=1.8", ".temp 27", ".include aon_vco_card.spice"]
-    model_bench.run_ngspice(tmp_path, "model_run", model_bench.deck("* model check", loader, ROOT / "bench" / "model_run.sp"))
-    rates, currents = model_bench.measure_clock(tmp_path, "model_run", 1.8)
+    parts = [".control", f"pre_osdi {osdi}", ".endc", ".param vdd=1.8", ".temp 27", f".include {tmp_path / 'aon_vco_card.spice'}"]
+    rates, currents = model_bench.compare(tmp_path / "model", parts, "NDUT vdd 0 iref vctrl en range clk aon_vco_card", 1.8)
     assert rates["hi"] == pytest.approx(6e6 * 1.1 ** 4, rel=0.002)
     assert rates["lo"] == pytest.approx(0.6e6 * 1.1 ** 4, rel=0.002)
     assert currents["hi"] == pytest.approx(1.5e-6 + 50e-15 * rates["hi"], rel=0.01)
@@ -155,7 +154,7 @@ def test_model_runs_at_its_table(tmp_path):
 
     # EN is low for the first 0.2 us (2 us on the low range): CLK low and each range's disabled current
     for name, stop, current in (("hi", 0.19e-6, 5e-9), ("lo", 1.9e-6, 10e-9)):
-        wave = load(tmp_path / f"model_run_{name}.txt")
+        wave = load(tmp_path / "model" / f"clock_{name}.txt")
         before = wave["time"] < stop
         assert np.max(wave["v(clk)"][before]) < 0.01
         assert -np.mean(wave["i(vdd)"][before]) == pytest.approx(current, rel=0.01)

@@ -113,35 +113,35 @@ def test_log_without_figures_fails():
         noise_estimate.read_log(CASES / "noise_cell.log", "noise_ring")
 
 
+def cell_folder(folder, short=None, resistor=None):
+    """A run folder of the cell deck: its log and the two spectra, each a case file or missing."""
+    shutil.copy(CASES / "noise_cell.log", folder / "run.log")
+    for name, case in (("noise_short.txt", short), ("noise_resistor.txt", resistor)):
+        if case:
+            shutil.copy(CASES / case, folder / name)
+    return folder
+
+
 def test_missing_noise_output_fails(tmp_path):
-    shutil.copy(CASES / "noise_cell.log", tmp_path / "run.log")
     with pytest.raises(NoiseError):
-        noise_estimate.measure_cell(tmp_path, (1e5, 1e6))
+        noise_estimate.measure_cell(cell_folder(tmp_path), (1e5, 1e6))
 
 
 def test_garbled_noise_output_fails(tmp_path):
-    shutil.copy(CASES / "noise_cell.log", tmp_path / "run.log")
-    shutil.copy(CASES / "noise_garbled.txt", tmp_path / "noise_short.txt")
-    shutil.copy(CASES / "noise_flicker_2khz.txt", tmp_path / "noise_resistor.txt")
     with pytest.raises(NoiseError):
-        noise_estimate.measure_cell(tmp_path, (1e5, 1e6))
+        noise_estimate.measure_cell(cell_folder(tmp_path, "noise_garbled.txt", "noise_flicker_2khz.txt"), (1e5, 1e6))
 
 
 def test_measure_cell_of_synthetic_spectra(tmp_path):
-    shutil.copy(CASES / "noise_cell.log", tmp_path / "run.log")
-    shutil.copy(CASES / "noise_flicker_2khz.txt", tmp_path / "noise_short.txt")
-    shutil.copy(CASES / "noise_flicker_2khz_held.txt", tmp_path / "noise_resistor.txt")
-    cell = noise_estimate.measure_cell(tmp_path, (1e5, 1e6))
+    cell = noise_estimate.measure_cell(cell_folder(tmp_path, "noise_flicker_2khz.txt", "noise_flicker_2khz_held.txt"),
+                                       (1e5, 1e6))
     assert cell["s_white"] == pytest.approx(2e-25, rel=0.01)
     assert cell["flicker_corner"] == pytest.approx(2000, rel=0.03)
 
 
 def test_held_copy_that_disagrees_fails(tmp_path):
-    shutil.copy(CASES / "noise_cell.log", tmp_path / "run.log")
-    shutil.copy(CASES / "noise_flicker_2khz.txt", tmp_path / "noise_short.txt")
-    shutil.copy(CASES / "noise_flicker_2khz.txt", tmp_path / "noise_resistor.txt")
     with pytest.raises(NoiseError):
-        noise_estimate.measure_cell(tmp_path, (1e5, 1e6))
+        noise_estimate.measure_cell(cell_folder(tmp_path, "noise_flicker_2khz.txt", "noise_flicker_2khz.txt"), (1e5, 1e6))
 
 
 def test_deck_starts_with_title_and_corner():

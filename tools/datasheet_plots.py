@@ -299,38 +299,42 @@ def caption(run, kind, text):
     return f"Run {run}, {kind}. {text}"
 
 
-def plot_tuning(points, limits, origin, out):
-    style = Style(limits, points)
+def against_control(points, column, label, lines, style):
+    """Both ranges against VCTRL, each panel with its limit lines."""
     figure, panels = plt.subplots(1, 2, figsize=(7, 4))
     for axes, band in zip(panels, RANGES):
-        draw(axes, [point for point in points if point["range"] == band], "vctrl_v", "f_mhz", style)
-        for row in (f"tune_{band}_min", f"tune_{band}_max"):
-            spec = limit(limits, row)
-            axes.axhline(spec.get("max", spec.get("min")), color="0.4", linestyle="--", linewidth=0.9)
+        chosen = [point for point in points if point["range"] == band]
+        draw(axes, chosen, "vctrl_v", column, style)
+        for level in lines(band):
+            axes.axhline(level, color="0.4", linestyle="--", linewidth=0.9)
         axes.set_title(RANGE_NAMES[band], fontsize=9)
         axes.set_xlabel("VCTRL (V)")
-        axes.set_ylabel("frequency (MHz)")
+        axes.set_ylabel(label)
         axes.grid(alpha=0.3)
+    return figure, panels
+
+
+def plot_tuning(points, limits, origin, out):
+    style = Style(limits, points)
+
+    def bounds(band):
+        specs = [limit(limits, f"tune_{band}_{end}") for end in ("min", "max")]
+        return [spec.get("max", spec.get("min")) for spec in specs]
+
+    figure, panels = against_control(points, "f_mhz", "frequency (MHz)", bounds, style)
     style.legend(panels[0], loc="upper left")
-    text = "Dashed lines bound the range."
-    return finish(figure, f"{origin}. {text}", pathlib.Path(out) / "datasheet_tuning.png")
+    return finish(figure, f"{origin}. Dashed lines bound the range.", pathlib.Path(out) / "datasheet_tuning.png")
 
 
 def plot_current(points, limits, origin, out):
     style = Style(limits, points)
-    figure, panels = plt.subplots(1, 2, figsize=(7, 4))
+    ceilings = {band: limit(limits, f"current_{band}")["max"] for band in RANGES}
+    figure, panels = against_control(points, "i_ua", "I(VDD) (µA)", lambda band: [ceilings[band]], style)
     for axes, band in zip(panels, RANGES):
-        draw(axes, [point for point in points if point["range"] == band], "vctrl_v", "i_ua", style)
-        ceiling = limit(limits, f"current_{band}")["max"]
-        axes.axhline(ceiling, color="0.4", linestyle="--", linewidth=0.9)
-        axes.set_ylim(0, max([ceiling] + [point["i_ua"] for point in points if point["range"] == band]) * 1.15)
-        axes.set_title(RANGE_NAMES[band], fontsize=9)
-        axes.set_xlabel("VCTRL (V)")
-        axes.set_ylabel("I(VDD) (µA)")
-        axes.grid(alpha=0.3)
+        axes.set_ylim(0, max([ceilings[band]] + [point["i_ua"] for point in points if point["range"] == band]) * 1.15)
     style.legend(panels[0], loc="lower right")
-    text = "Dashed lines are the limits, which hold at tt."
-    return finish(figure, f"{origin}. {text}", pathlib.Path(out) / "datasheet_current.png")
+    return finish(figure, f"{origin}. Dashed lines are the limits, which hold at tt.",
+                  pathlib.Path(out) / "datasheet_current.png")
 
 
 def relative(points):

@@ -192,18 +192,25 @@ def compile_model(folder):
     return target
 
 
-def measure_clock(folder, prefix, vdd):
+def measure_clock(folder, vdd):
     rates, currents = {}, {}
     for name in RANGES:
-        wave = load(folder / f"{prefix}_{name}.txt")
+        wave = load(folder / f"clock_{name}.txt")
         for column in ("v(clk)", "i(vdd)"):
             if column not in wave:
-                raise MeasureError(f"{prefix}_{name}.txt: no column {column}")
+                raise MeasureError(f"{folder}/clock_{name}.txt: no column {column}")
         time, clock = wave["time"], wave["v(clk)"]
         rates[name] = frequency(time, clock, vdd / 2, SETTLE[name], time[-1])
         edges = rising_edges(time, clock, vdd / 2, SETTLE[name], time[-1])
         currents[name] = -average(time, wave["i(vdd)"], edges[0], edges[-1])
     return rates, currents
+
+
+def compare(folder, parts, instance, vdd):
+    """The model or the whole IP, given by parts and its instance, at VCTRL 0.6 V in a folder of its own."""
+    folder.mkdir(parents=True, exist_ok=True)
+    run_ngspice(folder, "compare", deck("* aon_vco at VCTRL 0.6 V", [*parts, instance], ROOT / "bench" / "model_compare.sp"))
+    return measure_clock(folder, vdd)
 
 
 def build_tables(folder, header, netlist, vdd):
@@ -269,16 +276,14 @@ def main(argv=None):
             + model_card(parameters))
 
         osdi = compile_model(folder)
-        corner = [f".param vdd={options.vdd:g}", f".temp {options.temp:g}", ".include aon_vco_card.spice"]
-        loader = [".control", f"pre_osdi {osdi}", ".endc"]
-        run_ngspice(folder, "model_run", deck("* aon_vco model at VCTRL 0.6 V", loader + corner, ROOT / "bench" / "model_run.sp"))
+        model_parts = [".control", f"pre_osdi {osdi}", ".endc", f".param vdd={options.vdd:g}",
+                       f".temp {options.temp:g}", f".include {folder / 'aon_vco_card.spice'}"]
+        model_rates, model_currents = compare(folder / "model", model_parts,
+                                              "NDUT vdd 0 iref vctrl en range clk aon_vco_card", options.vdd)
 
         ip_parts = [pathlib.Path(options.header).read_text(), pathlib.Path(options.netlist).read_text()]
         ip_parts += [f".include {ROOT / 'circuit' / block}.spice" for block in (*BLOCKS, "aon_vco")]
-        run_ngspice(folder, "model_ip", deck("* aon_vco whole IP at VCTRL 0.6 V", ip_parts, ROOT / "bench" / "model_ip.sp"))
-
-        model_rates, model_currents = measure_clock(folder, "model_run", options.vdd)
-        ip_rates, ip_currents = measure_clock(folder, "model_ip", options.vdd)
+        ip_rates, ip_currents = compare(folder / "ip", ip_parts, "XDUT vdd 0 iref vctrl en range clk aon_vco", options.vdd)
         error = agreement(model_rates, ip_rates)
     except (BenchError, MeasureError, OSError) as problem:
         print(f"model_bench: {problem}", file=sys.stderr)

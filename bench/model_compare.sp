@@ -1,6 +1,7 @@
-* aon_vco phase-domain model at VCTRL 0.6 V on both ranges, in the whole IP's sources and load
-* tools/model_bench.py puts the corner header, pre_osdi of the compiled model and the model card
-* (aon_vco_card.spice, .model aon_vco_card) ahead of this body. The windows are the whole IP's.
+* aon_vco at VCTRL 0.6 V on both ranges: the whole IP, or the model in its place
+* tools/model_bench.py puts the corner header, the circuits or the model, and the instance XDUT or
+* NDUT ahead of this body. EN rises 0.2 us (2 us on the low range) into a run that starts from the
+* operating point with EN low, as in the main bench.
 .param supply={vdd} en_time=0.2u range_level={vdd}
 
 VDD vdd 0 {supply}
@@ -13,8 +14,6 @@ RCTRL vctrl_source vctrl 10k
 VBENCH bench 0 {supply}
 IREF bench iref 100n
 RIREF bench iref 1g
-
-NDUT vdd 0 iref vctrl en range clk aon_vco_card
 CLOAD clk 0 20f
 
 .control
@@ -22,14 +21,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vdd)
-tran 0.1n 2.6u 0 0.1n
-wrdata model_run_hi.txt v(clk) i(vdd)
+tran 0.1n 2.6u 0 0.5n
+wrdata clock_hi.txt v(clk) i(vdd)
 destroy all
 alterparam range_level=0
 alterparam en_time=2u
 reset
 save v(clk) i(vdd)
-tran 1n 28u 0 1n
-wrdata model_run_lo.txt v(clk) i(vdd)
+tran 1n 28u 0 5n
+wrdata clock_lo.txt v(clk) i(vdd)
 .endc
 .end

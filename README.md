@@ -113,11 +113,13 @@ rows run slow at 0 °C and fast at 70 °C.
 | main_typical_lo | extracted | 0.8 to 1.25 MHz | 0.990 | | | met (tt only) |
 | main_swing | extracted | at least 90% of VDD | 101.0 | 100.9 | 100.7 | met |
 | restorer_start | extracted | 1 = started | 1 | 1 | 1 | met |
-| model_agreement | model against extracted | at most 5% | 0.47 | 1.27 | 0.37 | met |
+| model_agreement | model against extracted | at most 5% | 0.47 | 1.27 | 0.36 | met |
 | model_typical_hi | model | 8 to 12.5 MHz | 9.320 | | | met (tt only) |
 | model_typical_lo | model | 0.8 to 1.25 MHz | 0.994 | | | met (tt only) |
 
-Tuning figures are in MHz at 0, 27 and 70 °C; supply figures at 0 and 70 °C. model_typical_hi
+Tuning figures are in MHz at 0, 27 and 70 °C; supply figures at 0 and 70 °C. The three model
+rows are from `signoff sim signoff/aon_vco.toml model --corner tt,slow,fast` on the model bench as
+it stands, after its model and whole-IP runs were merged into one deck. model_typical_hi
 and model_typical_lo are rows of signoff/aon_vco.toml that hold the model's own centre
 frequency, the twins of main_typical_hi and main_typical_lo. The drawn blocks' own
 configurations: signoff/delay_cell.toml (tune_hi_max with the delay cell extracted among the
@@ -205,7 +207,7 @@ The project needs ngspice 45, Magic, Netgen, KLayout and OpenVAF, the sky130A ki
 | circuit/ | one subcircuit a file; bias_mirror.spice is typed out by bias_mirror.py |
 | layout/ | the Magic scripts that draw delay_cell and bias_mirror from the kit's generators, their shared procedures, and the renderer of the pictures |
 | model/ | aon_vco.va, the phase-domain Verilog-A model for OpenVAF |
-| bench/ | ngspice decks, one a bench, dut.inc, the IP as the benches load it, the model bench's decks (model_table, model_run, model_ip), and the design-record decks (ring, cell_op, bias, blocks, noise_cell, noise_ring) |
+| bench/ | ngspice decks, one a bench, dut.inc, the IP as the benches load it, the model bench's decks (model_table, model_compare), and the design-record decks (ring, cell_op, bias, blocks, noise_cell, noise_ring) |
 | tools/ | clockmeas.py, which measures the waveforms that the benches write; model_bench.py, the model bench; model_records.py and noise_estimate.py, the records; datasheet_plots.py, the datasheet's figures; corner.py, the model header of a corner for the record decks; crossings.py |
 | tests/ | unit tests of the measurements, with their input cases in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the three configurations, the copies of the locked limits, and the pending list |

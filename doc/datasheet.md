@@ -233,15 +233,15 @@ compares the model with the whole IP at VCTRL 0.6 V.
 
 | corner | temperature (°C) | high range, model / transistors (MHz) | low range, model / transistors (MHz) | worse error (%) |
 |---|---|---|---|---|
-| tt | 0 | 8.968 / 9.005 | 0.9890 / 0.9850 | 0.42 |
-| tt | 27 | 9.320 / 9.364 | 0.9938 / 0.9898 | 0.47 |
-| tt | 70 | 9.544 / 9.595 | 0.9831 / 0.9792 | 0.54 |
-| slow | 0 | 7.732 / 7.831 | 0.8347 / 0.8323 | 1.27 |
-| slow | 27 | 8.121 / 8.221 | 0.8541 / 0.8510 | 1.22 |
-| slow | 70 | 8.561 / 8.641 | 0.8784 / 0.8752 | 0.93 |
-| fast | 0 | 9.550 / 9.570 | 1.0844 / 1.0801 | 0.40 |
-| fast | 27 | 9.798 / 9.826 | 1.0685 / 1.0641 | 0.42 |
-| fast | 70 | 9.793 / 9.815 | 1.0260 / 1.0222 | 0.37 |
+| tt | 0 | 8.967 / 9.005 | 0.9892 / 0.9850 | 0.43 |
+| tt | 27 | 9.320 / 9.364 | 0.9936 / 0.9898 | 0.47 |
+| tt | 70 | 9.544 / 9.595 | 0.9829 / 0.9792 | 0.53 |
+| slow | 0 | 7.732 / 7.831 | 0.8348 / 0.8323 | 1.27 |
+| slow | 27 | 8.121 / 8.221 | 0.8539 / 0.8510 | 1.22 |
+| slow | 70 | 8.561 / 8.641 | 0.8785 / 0.8752 | 0.93 |
+| fast | 0 | 9.550 / 9.570 | 1.0839 / 1.0801 | 0.36 |
+| fast | 27 | 9.798 / 9.826 | 1.0683 / 1.0641 | 0.40 |
+| fast | 70 | 9.793 / 9.815 | 1.0259 / 1.0222 | 0.36 |
 
 The specification allows 5%. The sign-off run holds the rows at tt, slow and fast, and `make
 records` ran the same bench at every temperature above. The model does not model mismatch, the

@@ -491,15 +491,15 @@ block and delay cell as extracted and the restorers and buffer as schematics. On
 buffer on its own supply so that its charge per cycle is read apart, repeats the steps with EN low
 for the disabled current, runs VCTRL 0.6 V at 1.62, 1.8 and 1.98 V for the supply terms, and
 sweeps IREF by DC for the input pin. The bench then compiles the model, runs it and the whole IP
-at VCTRL 0.6 V (bench/model_run.sp and bench/model_ip.sp, both in the main bench's sources), and
+at VCTRL 0.6 V (one deck, bench/model_compare.sp, in the main bench's sources), and
 prints the frequencies and the worse error of the two ranges. It takes about four minutes a
 corner on one thread.
 
-| corner (sign-off run) | high range, model / IP (MHz) | low range, model / IP (MHz) | model.error_pct |
+| corner (`signoff sim ... model`) | high range, model / IP (MHz) | low range, model / IP (MHz) | model.error_pct |
 |---|---|---|---|
-| tt | 9.320 / 9.364 | 0.9938 / 0.9898 | 0.47 |
-| slow | 7.732 / 7.831 | 0.8347 / 0.8323 | 1.27 |
-| fast | 9.793 / 9.815 | 1.0260 / 1.0222 | 0.37 |
+| tt | 9.320 / 9.364 | 0.9936 / 0.9898 | 0.47 |
+| slow | 7.732 / 7.831 | 0.8348 / 0.8323 | 1.27 |
+| fast | 9.793 / 9.815 | 1.0259 / 1.0222 | 0.36 |
 
 `make records` runs the same bench at 0, 27 and 70 °C at each corner, and every case stays under
 1.3% (doc/records/agreement.csv). The largest error is at slow on the high range, where the
