@@ -23,7 +23,7 @@ RRANGE range_source range 1k
 VCTRL vctrl_source 0 {control}
 RCTRL vctrl_source vctrl 10k
 
-XDUT vdd 0 iref vctrl en range ng nc ra rb sa sb bs enb bias_mirror
+XDUT vdd 0 iref vctrl en range ng nc ra rb sa sb bs eni enb bias_mirror
 
 * estimated wire loads
 CWNG ng 0 2f

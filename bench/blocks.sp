@@ -7,11 +7,11 @@
 .csparam half={vdd/2}
 
 .subckt aon_vco_by_block VDDBIAS VDDRING VDDREST VDDBUF VSS IREF VCTRL EN RANGE CLK
-XBIAS VDDBIAS VSS IREF VCTRL EN RANGE NG NC RA RB SA SB BS ENB bias_mirror
-XRING VDDRING VSS NG NC EN BP BN vco_ring
+XBIAS VDDBIAS VSS IREF VCTRL EN RANGE NG NC RA RB SA SB BS ENI ENB bias_mirror
+XRING VDDRING VSS NG NC ENI BP BN vco_ring
 XRP VDDREST VSS BP BN RA SA ENB VDDREST CKP level_restorer
-XRN VDDREST VSS BN BP RB SB VSS EN CKN level_restorer
-XBUF VDDBUF VSS CKP CKN BS EN CLK output_buffer
+XRN VDDREST VSS BN BP RB SB VSS ENI CKN level_restorer
+XBUF VDDBUF VSS CKP CKN BS ENI CLK output_buffer
 CWCKP CKP VSS 0.5f
 CWCKN CKN VSS 0.5f
 CWNG NG VSS 2f

@@ -29,11 +29,11 @@ IREF bench iref_source 100n
 RIREF bench iref_source 1g
 VPIN iref_source iref 0
 
-XBIAS vdd_core 0 iref vctrl en range ng nc ra rb sa sb bs enb bias_mirror
-XRING vdd_core 0 ng nc en bp bn vco_ring
+XBIAS vdd_core 0 iref vctrl en range ng nc ra rb sa sb bs eni enb bias_mirror
+XRING vdd_core 0 ng nc eni bp bn vco_ring
 XRP vdd_core 0 bp bn ra sa enb vdd_core ckp level_restorer
-XRN vdd_core 0 bn bp rb sb 0 en ckn level_restorer
-XBUF vdd_buf 0 ckp ckn bs en clk output_buffer
+XRN vdd_core 0 bn bp rb sb 0 eni ckn level_restorer
+XBUF vdd_buf 0 ckp ckn bs eni clk output_buffer
 CLOAD clk 0 20f
 * the top level's estimated wire loads
 CWCKP ckp 0 0.5f

@@ -17,7 +17,7 @@ VCTRL vctrl 0 0.6
 * copy 1, held by sources
 VBENCH bench 0 {vdd}
 IREF bench iref 100n
-XBIAS vdd 0 iref vctrl en range ng nc ra rb sa sb bs enb bias_mirror
+XBIAS vdd 0 iref vctrl en range ng nc ra rb sa sb bs eni enb bias_mirror
 XCELL vdd 0 inp inn outp outn ng nc vdd delay_cell
 VHOLDP outp common 0
 VHOLDN outn common 0
@@ -31,7 +31,7 @@ RSENSE sense 0 {resistor_sense} noisy=0
 * copy 2, held by a resistor
 VBENCHR bench_r 0 {vdd}
 IREFR bench_r iref_r 100n
-XBIASR vdd 0 iref_r vctrl en range ng_r nc_r ra_r rb_r sa_r sb_r bs_r enb_r bias_mirror
+XBIASR vdd 0 iref_r vctrl en range ng_r nc_r ra_r rb_r sa_r sb_r bs_r eni_r enb_r bias_mirror
 XCELLR vdd 0 inp_r inn_r outp_r outn_r ng_r nc_r vdd delay_cell
 RHOLD outp_r outn_r {resistor_hold} noisy=0
 BINPUTR input_r 0 v=(v(outp_r)+v(outn_r))/2

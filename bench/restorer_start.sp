@@ -13,11 +13,11 @@ VEN en_source 0 pwl(0 0 1u 0 1.001u {vdd})
 REN en_source en 1k
 RRANGE vdd range 1k
 
-XBIAS vdd 0 iref vctrl en range ng nc ra rb sa sb bs enb bias_mirror
-XRING vdd 0 ng nc en bp bn vco_ring
+XBIAS vdd 0 iref vctrl en range ng nc ra rb sa sb bs eni enb bias_mirror
+XRING vdd 0 ng nc eni bp bn vco_ring
 XRP vdd_restorer 0 bp bn ra sa enb vdd ckp level_restorer
-XRN vdd_restorer 0 bn bp rb sb 0 en ckn level_restorer
-XBUF vdd 0 ckp ckn bs en clk output_buffer
+XRN vdd_restorer 0 bn bp rb sb 0 eni ckn level_restorer
+XBUF vdd 0 ckp ckn bs eni clk output_buffer
 CLOAD clk 0 20f
 CWCKP ckp 0 0.5f
 CWCKN ckn 0 0.5f

@@ -36,7 +36,7 @@ START_CAPACITOR = 1
 # they follow the tail; SA and SB drain the restorers' pull-down mirrors and BS starves the buffer.
 LEGS = [("RA", 1, 2, "tail"), ("RB", 1, 2, "tail"), ("SA", 1, 8, "tail"), ("SB", 1, 8, "tail"), ("BS", 1, 5, "line")]
 
-PORTS = "VDD VSS IREF VCTRL EN RANGE NG NC RA RB SA SB BS ENB"
+PORTS = "VDD VSS IREF VCTRL EN RANGE NG NC RA RB SA SB BS ENI ENB"
 
 NFET, LVT, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"
 KINDS = {
@@ -47,6 +47,9 @@ KINDS = {
     "switch": (NFET, "VSS", "W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42", "minimum switch, no DC drop that matters"),
     "logic_n": (NFET, "VSS", "W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42", "static logic, L 0.5 for low leakage"),
     "logic_p": (PFET, "VDD", "W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26", "static logic, L 0.5 for low leakage"),
+    "pin_n": (NFET, "VSS", "W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+              "pin input, two in series: 6 nA at tt and 40 nA at fast, 70 C with the pin at 0.3 VDD"),
+    "pin_p": (PFET, "VDD", "W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42", "pin input, off at 0.7 VDD"),
 }
 
 
@@ -81,10 +84,16 @@ def netlist():
     net.add()
 
     net.add("* control inverters")
-    net.device("PENABLE", "ENB", "EN", "VDD", "logic_p")
-    net.device("NENABLE", "ENB", "EN", "VSS", "logic_n")
-    net.device("PRANGE", "low_range", "RANGE", "VDD", "logic_p")
-    net.device("NRANGE", "low_range", "RANGE", "VSS", "logic_n")
+    net.add("* EN and RANGE are CMOS inputs that may sit at 0.3 and 0.7 VDD, so each drives one inverter")
+    net.add("* with a long NMOS stack, which keeps its crowbar current small, and nothing else.")
+    net.device("PENIN", "ENB", "EN", "VDD", "pin_p")
+    net.stack("NENIN", 2, "ENB", "EN", "VSS", "pin_n")
+    net.device("PENBUF", "ENI", "ENB", "VDD", "logic_p")
+    net.device("NENBUF", "ENI", "ENB", "VSS", "logic_n")
+    net.device("PRANGEIN", "low_range", "RANGE", "VDD", "pin_p")
+    net.stack("NRANGEIN", 2, "low_range", "RANGE", "VSS", "pin_n")
+    net.device("PRANGEBUF", "high_range", "low_range", "VDD", "logic_p")
+    net.device("NRANGEBUF", "high_range", "low_range", "VSS", "logic_n")
     net.add()
 
     net.add("* input, 100 nA a unit on both ranges")
@@ -108,7 +117,7 @@ def netlist():
     net.add()
 
     net.add("* output line")
-    net.device("SLINEHIGH", "line", "RANGE", "IREF", "switch", "minimum switch, gate line only")
+    net.device("SLINEHIGH", "line", "high_range", "IREF", "switch", "minimum switch, gate line only")
     net.device("SLINELOW", "line", "low_range", "low_input", "switch", "minimum switch, gate line only")
     net.add()
 
@@ -116,7 +125,7 @@ def netlist():
     for port, count, series, copies in LEGS:
         tag = port.lower()
         gate, cascode_gate, unit = ("NG", "NC", "tail sink unit") if copies == "tail" else ("line", "line", "unit")
-        net.device(f"S{port}", port, "EN", f"{tag}_drain", "switch")
+        net.device(f"S{port}", port, "ENI", f"{tag}_drain", "switch")
         for i in range(count):
             if copies == "line" and series == 1:
                 net.self_cascode(f"{port}{i + 1}", f"{tag}_drain", "line", "VSS")

@@ -324,3 +324,45 @@ def test_ring_record_needs_files_and_columns(tmp_path):
     save(tmp_path, "ring_vdd_1.8.txt", {"time": time, "v(bp)": value, "v(bn)": value})
     with pytest.raises(MeasureError):
         clockmeas.ring_record(tmp_path, 2.4e-6)
+
+
+# CMOS pin levels
+
+def gated(frequency, start, stop, end, step=None):
+    """A 50% clock that runs from start to stop and is low elsewhere, up to end."""
+    time, value = square(frequency, 0.5, end, step=step, delay=start)
+    return time, np.where(time < stop, value, 0.0)
+
+
+def write_pins(folder, cmos_hi=10e6, cmos_lo=1e6, idle=False):
+    for band, rail, cmos, enable in (("hi", 10e6, cmos_hi, 0.2e-6), ("lo", 1e6, cmos_lo, 2e-6)):
+        for drive, rate in (("rail", rail), ("cmos", cmos)):
+            time, value = gated(rate, enable + 0.1 / rail, 1.0, 30 / rail, step=1 / rail / 200)
+            if idle and drive == "cmos" and band == "lo":
+                value = np.where(time < enable, square(rate, 0.5, 30 / rail, step=1 / rail / 200)[1], value)
+            save(folder, f"pins_{drive}_{band}.txt", {"time": time, "v(clk)": value})
+
+
+PIN_WINDOWS = "settle_hi=0.5e-6,settle_lo=5e-6,enable_hi=0.2e-6,enable_lo=2e-6"
+
+
+@pytest.mark.parametrize("cmos_hi, cmos_lo, expected", [(10.2e6, 1e6, 2.0), (10e6, 0.97e6, 3.0),
+                                                        (9.9e6, 1.005e6, 1.0), (10e6, 1.005e6, 0.5)])
+def test_pins_bench_takes_the_larger_shift(tmp_path, cmos_hi, cmos_lo, expected):
+    write_pins(tmp_path, cmos_hi, cmos_lo)
+    result = clockmeas.run_bench("pins", tmp_path, 1.8, PIN_WINDOWS)
+    assert result["shift_pct"] == pytest.approx(expected, abs=0.05)
+    assert result["idle_edges"] == 0
+
+
+def test_pins_bench_counts_edges_while_disabled(tmp_path):
+    write_pins(tmp_path, idle=True)
+    # the low range's idle clock rises once, at 1 us, before EN at 2 us
+    assert clockmeas.run_bench("pins", tmp_path, 1.8, PIN_WINDOWS)["idle_edges"] == 1
+
+
+def test_pins_bench_needs_all_four_runs(tmp_path):
+    write_pins(tmp_path)
+    (tmp_path / "pins_cmos_lo.txt").unlink()
+    with pytest.raises(MeasureError):
+        clockmeas.run_bench("pins", tmp_path, 1.8, PIN_WINDOWS)

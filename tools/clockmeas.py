@@ -203,6 +203,21 @@ def bench_startup(folder, nominal, origins, vdd):
     return {"periods": max(times)}
 
 
+def bench_pins(folder, settle, enable, vdd):
+    """CLK frequency with EN and RANGE at the CMOS input levels against the rail-driven case, the
+    larger shift of the two ranges in percent, and the CLK edges while EN sits at its low level."""
+    shifts, idle = [], 0
+    for band in ("hi", "lo"):
+        rates = {}
+        for drive in ("rail", "cmos"):
+            wave = clock(folder, f"pins_{drive}_{band}.txt")
+            time, value = wave["time"], wave["v(clk)"]
+            rates[drive] = frequency(time, value, vdd / 2, settle[band], time[-1])
+            idle += len(window(crossings(time, value, vdd / 2, True), 0, enable[band]))
+        shifts.append(abs(rates["cmos"] / rates["rail"] - 1) * 100)
+    return {"shift_pct": max(shifts), "idle_edges": idle}
+
+
 def bench_supply(folder, settle):
     rates = {}
     for supply in ("1.62", "1.8", "1.98"):
@@ -292,6 +307,7 @@ WINDOWS = {
     "duty": ("settle",),
     "main": ("settle_hi", "settle_lo"),
     "restorer_start": ("release",),
+    "pins": ("settle_hi", "settle_lo", "enable_hi", "enable_lo"),
     "ring": ("settle",),
 }
 
@@ -322,6 +338,9 @@ def run_bench(bench, folder, vdd, windows):
     if kind == "startup":
         origins = {"low": window["enable"], "high": window["enable"], "power": window["power"]}
         return bench_startup(folder, window["period"], origins, vdd)
+    if kind == "pins":
+        return bench_pins(folder, {"hi": window["settle_hi"], "lo": window["settle_lo"]},
+                          {"hi": window["enable_hi"], "lo": window["enable_lo"]}, vdd)
     if kind == "supply":
         return bench_supply(folder, window["settle"])
     if kind == "duty":
@@ -334,7 +353,7 @@ def run_bench(bench, folder, vdd, windows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["tune_hi", "tune_lo", "current", "startup_hi", "startup_lo",
-                                          "supply_hi", "supply_lo", "duty_hi", "duty_lo", "main", "restorer_start",
+                                          "supply_hi", "supply_lo", "duty_hi", "duty_lo", "main", "restorer_start", "pins",
                                           "ring"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
