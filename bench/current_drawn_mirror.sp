@@ -3,3 +3,4 @@
 .include ../circuit/level_restorer.spice
 .include ../circuit/output_buffer.spice
 .include current.sp
+.include delay_cell_wiring.inc

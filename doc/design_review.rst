@@ -4,7 +4,8 @@ Design review of the aon_vco plan
 The plan went through three design reviews, made by reading and by hand calculation against the
 kit's model cards. The first gave R1 to R13 and the second S1 and S2. The third read the
 revision of the plan that followed the first cut (a defined tail, the converter in the bias
-block, duty under mismatch, the current budget) and gave D1 to D4. Each row names the failing
+block, duty under mismatch, the current budget) and gave D1 to D4. The fourth read the
+divide-by-two revision and gave E1 to E5. Each row names the failing
 case, how serious it is, what the design does about it, and the bench or run that covers it.
 Rows marked *open* are in ``signoff/pending`` or in the design notes. Figures are from
 ``signoff run signoff/aon_vco.toml``, on the whole IP with the delay cell and bias block
@@ -175,3 +176,44 @@ extracted and the restorers and buffer on their schematics, unless a row names a
        low and high), and the preset holds the ring. Start-up takes at most 14.1 periods on
        the high range (slow, power-up) and 1.3 periods on the low range.
      - startup_hi, startup_lo (EN at both ends of the span and power-up)
+   * - E1
+     - tt, VCTRL 1.0 V, a mismatch draw where CKN rises before CKP falls: a divider whose
+       master runs on CKP and slave on CKN has both latches open in the overlap and runs free.
+     - serious
+     - Open, with the divide-by-two. The divider that was built and measured (design notes,
+       Revision 3) takes every phase from CKP through a causal chain of three inverters, so a
+       master and its slave are never open together; CKN clocks nothing. It is not in the
+       design, because the revision drew 4.0 uA.
+     - duty_hi_mismatch, duty_lo_mismatch (pending)
+   * - E2
+     - tt, VCTRL 1.0 V, both ranges: a class-A restorer of 0.3 uA cannot swing 3 fF to the rail
+       in a half period at 28 MHz, least of all with its leg four sigma low.
+     - serious
+     - Open. Four restorers sized from their slew were measured on ideal inputs (design notes,
+       Revision 3). The best completed every transition in 80 of 80 cases over 20 draws at tt
+       but lost 12 and 14 of 80 at slow and fast, and drew 1.08 uA. The mirror that folds the
+       ring's level to a rail-to-rail node needs a spread of 0.2 in ln I, and such units are
+       too slow at a few hundred nanoamperes.
+     - duty_hi_mismatch, duty_lo_mismatch (pending); the restorer block runs in the design
+       notes
+   * - E3
+     - ss, 0 C, 1.62 V, VCTRL 0.2 V, EN rising after 200 ns low: the restorers' start-up
+       transitions clock the buffer, and CLK gives an edge that no ring edge made.
+     - serious
+     - Open, with the divide-by-two: its two-flip-flop synchroniser on CKP gave a first CLK high
+       time of 1.002 to 1.007 CKP periods at tt, slow and fast (buffer alone, ideal CKP).
+     - startup_hi, startup_lo; a row on the first high time goes in with the synchroniser
+   * - E4
+     - tt, VCTRL 1.0 V: restorers sized by E2 take the total over 3 uA.
+     - serious
+     - Confirmed by measurement, so the divide-by-two revision was not kept: bias 0.11, ring 0.50,
+       one restorer 1.14 and buffer 2.23 uA, 4.0 uA in all (design notes, Revision 3). The
+       design in the repository draws 2.98 uA (current_hi).
+     - current_hi; ``make current``
+   * - E5
+     - EN falling while CLK is high: an immediate reset cuts the last high time, and a runt
+       reaches a counter.
+     - minor
+     - Open, with the divide-by-two: the synchroniser stops the divider at CLK's next fall, and
+       RUN holds the ring until CLK has fallen (0.23 to 0.98 ns after it, buffer alone).
+     - startup_hi, startup_lo; a row on the last high time goes in with the synchroniser

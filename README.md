@@ -20,7 +20,8 @@ once. Two level restorers, each a self-biased differential amplifier on a limit 
 the tail current, bring the ring swing to full rail, and a buffer of two sense inputs, pulse
 stages and a set-reset latch of cross-coupled devices drives CLK. EN only opens the restorer and
 buffer legs and releases the preset of the ring, so the bias stays settled while the clock is
-off.
+off. EN and RANGE are CMOS inputs: each drives one input inverter in the bias block, and every
+block takes the enable and the range from there, so the pins work at 0.7 and 0.3 VDD.
 
 ```
              RANGE  EN
@@ -44,27 +45,30 @@ VCTRL -------^  |                                                             |
 | VSS | ground | |
 | IREF | input | 100 nA sunk through the bias block's input to VSS |
 | VCTRL | input | 0.2 to 1.0 V, gate input only |
-| EN | input | static, active high; low presets the ring, parks the restorers and holds CLK low |
-| RANGE | input | static; 0 selects 0.8 to 1.25 MHz, 1 selects 8 to 12.5 MHz; change it only while EN is low |
+| EN | input | static CMOS input (high at least 0.7 VDD, low at most 0.3 VDD), active high; low presets the ring, parks the restorers and holds CLK low |
+| RANGE | input | static CMOS input; 0 selects 0.8 to 1.25 MHz, 1 selects 8 to 12.5 MHz; change it only while EN is low |
 | CLK | output | rail to rail into 20 fF |
 
-The IP has no logic. EN and RANGE drive transistor switches and static inverters, so there is no
-RTL, no Icarus reset test and no digital flow.
+The IP has no logic. EN and RANGE drive static inverters, whose outputs drive transistor
+switches, so there is no RTL, no Icarus reset test and no digital flow. An input inverter's NMOS
+is two W 0.42 L 8 devices in series, so a pin held at 0.3 VDD costs 6 nA at tt and 38 nA at
+fast, 70 C (design notes, Pin inputs).
 
 ## Blocks
 
 | block | file | ports | drawn |
 |---|---|---|---|
-| bias_mirror | circuit/bias_mirror.spice, typed out by circuit/bias_mirror.py | VDD VSS IREF VCTRL EN RANGE NG NC RA RB SA SB BS ENB | layout/bias_mirror.tcl, 2382 um2 |
+| bias_mirror | circuit/bias_mirror.spice, typed out by circuit/bias_mirror.py | VDD VSS IREF VCTRL EN RANGE NG NC RA RB SA SB BS ENI ENB | layout/bias_mirror.tcl, 2915 um2 |
 | delay_cell | circuit/delay_cell.spice | VDD VSS INP INN OUTP OUTN NG NC PRE | layout/delay_cell.tcl, 15.0 x 19.7 um (296 um2) |
 | vco_ring | circuit/vco_ring.spice | VDD VSS NG NC EN BP BN | parent |
 | level_restorer | circuit/level_restorer.spice | VDD VSS INP INN ILIM RESET PD PU OUT | no |
 | output_buffer | circuit/output_buffer.spice | VDD VSS CKP CKN BS EN CLK | no |
 | aon_vco | circuit/aon_vco.spice | VDD VSS IREF VCTRL EN RANGE CLK | parent |
 
-Where the ports differ from the plan: the bias block also gives the inverted enable ENB and one
+Where the ports differ from the plan: the bias block also gives the buffered enable ENI and the
+inverted enable ENB, which every other block takes in place of the pin, and one
 output per leg (RA/RB for the restorers' limit legs, SA/SB for their reset legs, BS for the
-buffer's starve). The ring takes EN and presets cell A from it. Each restorer has RESET for its
+buffer's starve). The ring takes ENI and presets cell A from it. Each restorer has RESET for its
 reset leg and PD/PU in place of EN, so that the two park at opposite levels.
 
 Both drawn blocks are built by one Magic script each from the kit's device generators (`make

@@ -27,11 +27,14 @@ temperature ran that corner's devices and supply at 0, 27 and 70 °C.
 | VSS | ground | |
 | IREF | input | 100 nA sunk to VSS through the bias block's input diode (about 0.55 V at tt) |
 | VCTRL | input | 0.2 to 1.0 V, gate input only |
-| EN | input | static, active high; low presets the ring, parks the restorers and holds CLK low |
-| RANGE | input | static; low selects the low range, high the high range; change it only while EN is low |
+| EN | input | static CMOS input (high at least 0.7 VDD, low at most 0.3 VDD), active high; low presets the ring, parks the restorers and holds CLK low |
+| RANGE | input | static CMOS input; low selects the low range, high the high range; change it only while EN is low |
 | CLK | output | rail to rail into 20 fF |
 
-The IP has no logic. EN and RANGE drive transistor switches.
+The IP has no logic. EN and RANGE each drive one input inverter, whose output drives transistor
+switches. A pin held at 0.3 VDD costs 6 nA at tt and 38 nA at fast, 70 C (schematic, bias block
+alone), and CLK's frequency moves by at most PINSHIFT% with the pins at 0.7 and 0.3 VDD against
+the rails (row pins_cmos, PINRUN).
 
 ## Operating conditions
 

@@ -4,6 +4,84 @@ Short records of what failed while designing, with cause and fix, and the operat
 the design review asked for. Every figure here is from a schematic simulation (ngspice 45 with
 the kit's continuous model set) unless it says otherwise, and names the run that made it.
 
+## Pin inputs
+
+EN and RANGE now each drive one input inverter in the bias block, and every block takes the
+enable from the bias block's ENI and ENB. Before, EN gated PMOS devices on 20 nA bias lines in
+the buffer directly, so a pin held at 0.7 VDD left those devices partly on. The inverter's NMOS is two W 0.42 L 8 devices
+in series, so with a pin at 0.3 VDD its crowbar current is 6 nA at tt and 38 nA at fast, 70 C
+(bias block alone, operating point, RANGE at 0.3 VDD against 0 V). The tail current is the same
+to four digits with the pins at the rails or at 0.7 and 0.3 VDD at tt, slow and fast (same run).
+The rows pins_cmos and pins_cmos_disabled hold it on the whole IP.
+
+## Revision 3: divide-by-two, tried and not kept
+
+The divide-by-two revision of the plan was built block by block on schematics, put together,
+and measured. It is not the design in the repository: on the whole IP it drew 4.0 uA at the
+top of the high range at tt, where the specification allows 3 uA. The blocks and figures below
+are kept so that the next attempt starts from them. Every figure is from a scratch run named
+beside it; none of these circuits is committed.
+
+**Ring for frequency per ampere.** Loads pfet W 1 L 0.18, one diode and two cross-coupled units
+a side; lvt pair W 0.5 L 0.18 a side; one nfet W 1 L 1.5 sink under an lvt W 1 L 0.5 cascode
+(0.87 of a tail-sink unit); the generator's smallest MIM, W 2 L 2 (9.25 fF at tt, 11.24 at slow,
+7.52 at fast). Ring alone on the bias block with 2 fF on BP and BN, high range:
+
+| case | VCTRL 0.2 V (MHz) | VCTRL 1.0 V (MHz) | kind |
+|---|---|---|---|
+| tt, 27 C | 12.50 | 36.20 | schematic |
+| tt, 27 C | 11.01 | 31.64 | extracted cell |
+| slow, 70 C | 8.54 | 24.71 | extracted cell |
+| fast, 0 C | 12.67 | 36.28 | extracted cell |
+
+The ring drew 0.489 uA at the top at tt. Failures on the way: a first layout lost 36% of the
+frequency to 1.5 fF of OUTP to OUTN coupling, which counts twice in a latch (fix: OUTP on
+metal3, six load units instead of ten); a 3:2 latch collapsed to 31 mV of swing in 1 of 20
+draws (fix: 2:1); two-finger L 0.25 PMOS from the generator failed DRC (fix: single fingers).
+The drawn cell's f(CT) peaks at 7 to 8 fF, so the slow corner's MIM sits 13% down the falling
+side, and the corner spread of the top grew to 0.78 of the tt figure (0.91 in revision 2). The
+tuning curve also flattened: at tt the centre (VCTRL 0.6 V) ran at 0.76 of the top against 0.68
+before. Together they leave no room between the two rows that bound it: the tt centre was
+23.9 MHz of ring (CLK 11.95 against main_typical_hi's 12.5) while the slow, 70 C top was
+24.7 MHz (CLK 12.35 against tune_hi_max's 12.5). Open for the next attempt.
+
+**Restorers.** Four attempts, each on bench/restorer_block.sp style ideal inputs (two antiphase
+sines through 100 kOhm) with 20 mismatch draws at the top of the range:
+
+| attempt | idea | result |
+|---|---|---|
+| 1 | split-gate push-pull, output devices ordered by 2:3 and 2:1 mirror ratios, 250 nA leg | 6 of 20 draws lost every transition at tt and 10 of 20 at slow (28 MHz); 1.04 uA |
+| 2 | symmetric OTA, 1:1 minimum copies, node X into a length-starved inverter, 250 nA | 5 to 8 of 20 lost at each corner; 0.8 uA plus crowbar |
+| 3 | five-transistor OTA, X pulled down by the pair itself | X cannot fall below the pair's tail, about VDD - 0.95 V, which an NMOS output gate still reads as high at a ring common mode of 1.3 V; 7 of 80 cases lost at slow |
+| 4 | attempt 2 with PMOS copies L 0.5 and NMOS copies W 1 L 0.5, 420 nA | none of 80 lost at tt on both range tops at the ring's real tt levels, but 12 of 80 at slow and 14 of 80 at fast; 1.08 uA at tt |
+
+Cause, common to all four: the ring's input (0.17 to 0.45 V of swing, 0.35 to 0.6 V below VDD)
+must be folded to a rail-to-rail node through a mirror, and the mirror's spread decides the
+contest between the active copy and the decaying copy of the side that has just turned off.
+Mirror units with a spread of 0.2 in ln I carry about 2.5 fF of gate each (spread squared
+times gate capacitance stayed near 0.1 fF over the sizes measured), which at a few hundred
+nanoamperes is too slow for a 16 ns half period. Attempt 4 is the best figure; its current is
+the problem.
+
+**Output buffer.** A static master-slave divider on CKP alone, a two-flip-flop EN synchroniser
+and RUN = EN or sync1 or sync2 or CLK worked on ideal inputs at every corner: duty within 0.35%
+of 50% over 81 cases, 20 mismatch draws within 0.42%, first CLK high time one full CKP period
+after EN and the last one whole. It drew 1.86 uA at 28 MHz and 2.09 uA at 31.6 MHz (tt, block
+bench), of which 0.6 uA is the 20 fF load. Its latches were written against a weak head device
+and clocked by a causal chain of three inverters, so a master and its slave can never be open
+together. Clock gating of the synchroniser was not tried.
+
+**A 1 ns time step toggles latches.** In the whole IP the divider seemed to toggle twice at
+some CKP edges on the low range. With a maximum time step of 1 ns ngspice put the latches into
+their other state in one step while their clocks had not moved; at 0.1 ns the same deck divided
+exactly by two. A bench with a latch on a slow clock needs a maximum step near 0.1 ns, which
+makes a 28 us low-range run take about 4.5 minutes.
+
+**Current.** `make current`'s deck on the put-together IP (drawn cell and bias block
+schematics, attempt-2 restorer with its 1:1 minimum copies, first buffer), tt, high range,
+VCTRL 1.0 V: bias 0.11, ring 0.50, one restorer 1.14, buffer 2.23, total 4.0 uA, with CLK at
+15.2 MHz. The plan's budget was 0.10, 0.5, 0.8 for two restorers and 1.0 for the buffer.
+
 ## Revision 2: a defined tail
 
 The first cut's notes follow this section and keep their figures. What changed, and why, is
