@@ -88,7 +88,7 @@ VCTRL 0.6 V. doc/datasheet.md (Behavioural model) says how to load it.
 ## Results
 
 Every figure below is from `signoff run signoff/aon_vco.toml` as `make test` runs it (ngspice 45,
-the kit's models from `libs.tech/combined`), run on 2026-12-25. The kind column says what was
+the kit's models from `libs.tech/combined`), run on 2026-12-26. The kind column says what was
 simulated: "extracted" is the delay cell and the bias block drawn and extracted for capacitance,
 with the restorers, the buffer and the wiring between blocks on their schematics with estimated
 wire loads; "model" is the phase-domain model, made by the model bench from those block runs at
@@ -98,42 +98,50 @@ rows run slow at 0 °C and fast at 70 °C.
 
 | row | kind | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| tune_lo_min | extracted | at most 0.8 MHz | 0.535, 0.489, 0.441 | 0.501, 0.470, 0.429 | 0.521, 0.475, 0.429 | met |
-| tune_lo_max | extracted | at least 1.25 MHz | 1.555, 1.452, 1.319 | 1.434, 1.355, 1.256 | 1.565, 1.451, 1.306 | met |
-| tune_hi_min | extracted | at most 8 MHz | 5.27, 5.01, 4.65 | 4.99, 4.78, 4.47 | 5.16, 4.90, 4.52 | met |
-| tune_hi_max | extracted | at least 12.5 MHz | 14.34, 13.85, 13.02 | 13.69, 13.34, 12.60 | 13.89, 13.43, 12.59 | met |
-| current_hi | extracted | at most 3 µA | 2.983 | | | met (tt only) |
-| current_lo | extracted | at most 0.6 µA | 0.310 | | | met (tt only) |
-| current_lo_stretch | extracted | at most 0.3 µA | 0.310 | | | missed (stretch goal, gates nothing; 0.257 in the first cut) |
-| startup_hi | extracted | at most 20 periods of 100 ns | 6.90 | 14.12 | 0.37 | met |
-| startup_lo | extracted | at most 20 periods of 1 µs | 0.19 | 1.29 | 0.11 | met |
-| supply_hi | extracted | at most 5% | 1.74, 2.09 | 0.63, 0.89 | 2.31, 2.81 | met |
-| supply_lo | extracted | at most 5% | 2.11, 2.33 | 0.22, 0.90 | 3.22, 3.27 | met |
-| duty_hi | extracted | 45 to 55% | 49.58 | 50.13 | 50.55 | met |
-| duty_hi_mismatch | extracted | 45 to 55%, 20 samples | 9 samples without CLK, the others 15.3 to 84.9% | | | open |
-| duty_lo | extracted | 45 to 55% | 49.43 | 49.74 | 53.56 | met |
-| duty_lo_mismatch | extracted | 45 to 55%, 20 samples | 11 samples without CLK, the others 25.9 to 91.5% | | | open |
-| main_typical_hi | extracted | 8 to 12.5 MHz | 9.364 | | | met (tt only) |
-| main_typical_lo | extracted | 0.8 to 1.25 MHz | 0.990 | | | met (tt only) |
-| main_swing | extracted | at least 90% of VDD | 101.0 | 100.9 | 100.7 | met |
+| tune_lo_min | extracted | at most 0.8 MHz | 0.618, 0.576, 0.524 | 0.562, 0.535, 0.494 | 0.625, 0.579, 0.523 | met |
+| tune_lo_max | extracted | at least 1.25 MHz | 1.556, 1.454, 1.320 | 1.434, 1.355, 1.256 | 1.571, 1.456, 1.309 | met |
+| tune_hi_min | extracted | at most 8 MHz | 5.86, 5.59, 5.26 | 5.48, 5.25, 5.03 | 5.75, 5.58, 5.13 | met |
+| tune_hi_max | extracted | at least 12.5 MHz | 14.34, 13.85, 13.04 | 13.69, 13.34, 12.61 | 13.91, 13.45, 12.62 | met |
+| current_hi | extracted | at most 3 µA | 2.985 | | | met (tt only) |
+| current_lo | extracted | at most 0.6 µA | 0.307 | | | met (tt only) |
+| current_lo_stretch | extracted | at most 0.3 µA | 0.307 | | | missed (stretch goal, gates nothing; 0.257 in the first cut) |
+| startup_hi | extracted | at most 20 periods of 100 ns | 1.09 | 1.69 | 0.36 | met |
+| startup_lo | extracted | at most 20 periods of 1 µs | 0.16 | 1.16 | 0.09 | met |
+| supply_hi | extracted | at most 5% | 2.11, 2.16 | 1.08, 1.03 | 2.43, 2.87 | met |
+| supply_lo | extracted | at most 5% | 2.31, 2.42 | 0.81, 1.14 | 3.33, 3.30 | met |
+| duty_hi | extracted | 45 to 55% | 49.63 | 49.78 | 49.65 | met |
+| duty_hi_mismatch | extracted | 45 to 55%, 20 samples | 9 samples without CLK, the others 22.3 to 72.4% | | | open |
+| duty_lo | extracted | 45 to 55% | 49.49 | 49.71 | 52.49 | met |
+| duty_lo_mismatch | extracted | 45 to 55%, 20 samples | 9 samples without CLK, the others 9.1 to 59.1% | | | open |
+| main_typical_hi | extracted | 8 to 12.5 MHz | 9.397 | | | met (tt only) |
+| main_typical_lo | extracted | 0.8 to 1.25 MHz | 0.994 | | | met (tt only) |
+| main_swing | extracted | at least 90% of VDD | 100.8 | 100.9 | 100.7 | met |
 | restorer_start | extracted | 1 = started | 1 | 1 | 1 | met |
-| model_agreement | model against extracted | at most 5% | 0.47 | 1.27 | 0.36 | met |
-| model_typical_hi | model | 8 to 12.5 MHz | 9.320 | | | met (tt only) |
+| model_agreement | model against extracted | at most 5% | 1.00 | 2.90 | 0.22 | met |
+| model_typical_hi | model | 8 to 12.5 MHz | 9.304 | | | met (tt only) |
 | model_typical_lo | model | 0.8 to 1.25 MHz | 0.994 | | | met (tt only) |
+| pins_cmos | extracted | at most 1% | 0.022 | 0.217 | 0.034 | met |
+| pins_cmos_disabled | extracted | 0 edges | 0 | 0 | 0 | met |
 
-Tuning figures are in MHz at 0, 27 and 70 °C; supply figures at 0 and 70 °C. The three model
-rows are from `signoff sim signoff/aon_vco.toml model --corner tt,slow,fast` on the model bench as
-it stands, after its model and whole-IP runs were merged into one deck. model_typical_hi
+Tuning figures are in MHz at 0, 27 and 70 °C; supply figures at 0 and 70 °C. model_typical_hi
 and model_typical_lo are rows of signoff/aon_vco.toml that hold the model's own centre
 frequency, the twins of main_typical_hi and main_typical_lo. The drawn blocks' own
 configurations: signoff/delay_cell.toml (tune_hi_max with the delay cell extracted among the
-other schematics) gives 12.59 MHz at worst (fast, 70 °C) and ends SIGNOFF PASS;
+other schematics) gives 12.60 MHz at worst (slow, 70 °C) and ends SIGNOFF PASS;
 signoff/bias_mirror.toml (current_hi with the bias block extracted among the other schematics)
-gives 3.09 µA, because the schematic delay cell runs faster than the drawn one, and stays open.
+gives 2.968 µA. Its deck puts the drawn delay cell's extracted wiring on the ring's nets
+(bench/delay_cell_wiring.inc, with its source quoted), because the cell's schematic cannot hold
+capacitors; without them the schematic cell ran 14% faster than the drawn one and the row read
+3.09 µA.
+
+With the pins at the CMOS levels the ring's figures moved at the bottom of the span only: the
+tt, 27 °C figure of tune_hi_min went from 5.01 to 5.59 MHz and that of tune_lo_min from 0.489 to
+0.576 MHz, while every top and centre figure stayed within 0.2%. The low hold of the tuning
+bench is sensitive to how the enable reaches the blocks (design notes, Pin inputs).
 
 Three planted faults are caught: a sink stack one unit short in the bias block's generator
-(main_typical_hi falls to 7.69 MHz), a tail capacitor entered as a 4.3 µm square instead of
-3.3 µm in the delay cell (the model made from the drawn cell runs at 6.09 MHz, and
+(main_typical_hi falls to 7.72 MHz), a tail capacitor entered as a 4.3 µm square instead of
+3.3 µm in the delay cell (the model made from the drawn cell runs at 6.08 MHz, and
 model_typical_hi fails), and a via that shorts NG to NC in the delay cell's layout script (LVS).
 
 doc/datasheet.md gives the tuning curves, supply current, disabled current, start-up time, duty
@@ -141,9 +149,9 @@ cycle, frequency against VDD and a jitter estimate per corner and temperature, w
 curves at 0.01 V steps from `make records`.
 
 The rows that are not met are listed with their reasons in `signoff/pending`, which `make test`
-prints. `signoff run` on signoff/aon_vco.toml took 12.3 minutes on 8 cores (`-j 7`), most of it
-the model bench (about four minutes a corner), and the two block configurations about one minute
-each. `.ci/run` on a clean clone with an empty HOME, with the layouts, the unit tests and all
+prints. `signoff run` on signoff/aon_vco.toml took about 13 minutes on 8 cores (`-j 7`), most
+of it the model bench (about four minutes a corner), and the two block configurations about one
+minute each. `.ci/run` on a clean clone with an empty HOME, with the layouts, the unit tests and all
 three configurations, took 14.3 minutes. Every verdict is SIGNOFF OPEN or PASS: nothing is signed off until every row is met.
 
 ## Sign-off
@@ -156,33 +164,30 @@ that failed is listed in `signoff/pending`, which `make test` prints at the end.
 
 ### Release check
 
-`signoff run --release` was run on every configuration on 2026-12-25, with the figures above.
+`signoff run --release` was run on every configuration on 2026-12-26, with the figures above.
 
 | configuration | verdict | what it still reports |
 |---|---|---|
 | signoff/delay_cell.toml | SIGNOFF PASS | nothing |
-| signoff/aon_vco.toml | SIGNOFF FAIL | duty_hi_mismatch and duty_lo_mismatch; the other 19 rows, the lock and both faults pass |
-| signoff/bias_mirror.toml | SIGNOFF FAIL | current_hi, 3.09 µA |
+| signoff/bias_mirror.toml | SIGNOFF PASS | nothing |
+| signoff/aon_vco.toml | SIGNOFF FAIL | duty_hi_mismatch and duty_lo_mismatch; the other 21 rows and both faults pass |
 
-At a release an open row fails, unless the locked limits mark it out of reach, which only the
-owner of the lock does, after review. These three rows have more than three recorded attempts:
+In these runs the lock check had nothing to compare, because they ran in a work tree without
+shared/ beside it; `make test` in CI runs it. At a release an open row fails, unless the locked
+limits mark it out of reach, which only the owner of the lock does, after review. Both open rows
+have more than three recorded attempts:
 
-- duty_hi_mismatch and duty_lo_mismatch. Best figure on the IP as it stands: 9 and 11 of 20
-  draws without a CLK edge at one end of the span, the others 15.3 to 84.9% and 25.9 to 91.5%.
-  An earlier restorer lost only 1 of 20 draws (the others 31.1 to 72.1%) but stopped at the fs
-  and sf crossings, so it was not kept. Each CLK edge follows the fall of a different level
-  restorer, whose devices carry tens of nanoamperes, and the spread of ln I of those devices
-  (0.15 to 1.17 over the sizes tried) decides both the edge times and, in some draws, whether a
-  restorer completes its fall. Ten attempts on the restorer and five on the buffer are in the
-  design notes (Under mismatch the restorers, not the ring, lose CLK).
-- bias_mirror:current_hi. Best figure 3.09 µA in signoff/bias_mirror.toml, which simulates the
-  drawn bias block with the delay cell's schematic; with both blocks drawn the same row reads
-  2.98 µA. The schematic cell runs 14% faster than the drawn one at the top of the span, and its
-  wire loads cannot be estimated in the schematic, because LVS refuses ideal elements there.
-  Cutting the tails by the 3% needed would take tune_hi_max, which follows the tail current,
-  below 12.5 MHz at 70 °C, where it has 0.7% margin, and thinner restorer legs slowed the top as
-  well. Three attempts on the current and one on the wire loads are in the design
-  notes (Current at the top of the high range; Phase-domain model).
+- duty_hi_mismatch and duty_lo_mismatch. Best figure on the IP as it stands: 9 of 20 draws
+  without a CLK edge at one end of the span on each range, the others 22.3 to 72.4% and 9.1 to
+  59.1%. An earlier restorer lost only 1 of 20 draws (the others 31.1 to 72.1%) but stopped at
+  the fs and sf crossings, so it was not kept. Each CLK edge follows the fall of a different
+  level restorer, whose devices carry tens of nanoamperes, and the spread of ln I of those
+  devices (0.15 to 1.17 over the sizes tried) decides both the edge times and, in some draws,
+  whether a restorer completes its fall. Ten attempts on the restorer and five on the buffer
+  are in the design notes (Under mismatch the restorers, not the ring, lose CLK). A
+  divide-by-two revision, whose duty does not depend on the restorers, was built and measured
+  with four more restorer attempts; it drew 4.0 µA at the top of the high range and was not
+  kept (design notes, Revision 3).
 
 ## Use
 

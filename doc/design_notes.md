@@ -14,6 +14,30 @@ in series, so with a pin at 0.3 VDD its crowbar current is 6 nA at tt and 38 nA 
 to four digits with the pins at the rails or at 0.7 and 0.3 VDD at tt, slow and fast (same run).
 The rows pins_cmos and pins_cmos_disabled hold it on the whole IP.
 
+**The low hold of the tuning bench moved.** With the pin inverters, tune_hi's low hold (VCTRL
+0.2 V) at tt, 27 C read 5.59 MHz against 5.01 MHz with the old inputs, while the top stayed at
+13.85 MHz (`signoff sim signoff/aon_vco.toml tune_hi --corner tt`, drawn blocks). A scratch
+variant that took low_range from a third inverter read 3.70 MHz, and one that took ENB from an
+inverter of ENI read 5.46 MHz, top unchanged in both. So the figure at the bottom of the span
+depends on how the enable and range logic come up, not only on VCTRL; we think the hold starts
+before the bias lines have settled from their operating point, but this was not looked into.
+Every such figure is inside the row (at most 8 MHz).
+The model's agreement at VCTRL 0.6 V moved the same way: 2.90% at slow, 0 C against 1.27%
+before (model bench in the sign-off run and `make records`, 2026-12-26), where the whole IP
+now runs at 7.93 MHz and the model made from the staircase holds at 7.70 MHz. It stays inside
+the row's 5%.
+
+## The drawn cell's wiring where its schematic is simulated
+
+signoff/bias_mirror.toml simulates the drawn bias block with the delay cell's schematic, and its
+current_hi row read 3.09 uA because that schematic ran about 14% faster than the drawn cell.
+Capacitors in the cell's schematic fail its LVS. Fix: the configuration's deck places the drawn
+cell's extracted wiring on the ring's nets from outside, through XDUT's hierarchical node names
+(bench/delay_cell_wiring.inc, about 3.7 fF on each output, 2.9 fF on each tail, couplings over
+0.1 fF). The row then read 2.968 uA (`signoff run signoff/bias_mirror.toml`, 2026-12-26), and
+the configuration ends SIGNOFF PASS. The values are typed from the extraction, so they must be
+redone when the cell's layout changes.
+
 ## Revision 3: divide-by-two, tried and not kept
 
 The divide-by-two revision of the plan was built block by block on schematics, put together,
@@ -75,7 +99,9 @@ together. Clock gating of the synchroniser was not tried.
 some CKP edges on the low range. With a maximum time step of 1 ns ngspice put the latches into
 their other state in one step while their clocks had not moved; at 0.1 ns the same deck divided
 exactly by two. A bench with a latch on a slow clock needs a maximum step near 0.1 ns, which
-makes a 28 us low-range run take about 4.5 minutes.
+makes a 28 us low-range run take about 4.5 minutes. Revision 2's losses under mismatch are not
+of this kind: its duty_hi bench with a 0.05 ns step still gave no CLK edge in sample 1 (`signoff
+sim signoff/aon_vco.toml duty_hi --corner tt --samples 4`, run stopped after that sample).
 
 **Current.** `make current`'s deck on the put-together IP (drawn cell and bias block
 schematics, attempt-2 restorer with its 1:1 minimum copies, first buffer), tt, high range,
