@@ -48,7 +48,7 @@ KINDS = {
     "logic_n": (NFET, "VSS", "W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42", "static logic, L 0.5 for low leakage"),
     "logic_p": (PFET, "VDD", "W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26", "static logic, L 0.5 for low leakage"),
     "pin_n": (NFET, "VSS", "W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-              "pin input, two in series: 6 nA at tt and 40 nA at fast, 70 C with the pin at 0.3 VDD"),
+              "pin input, two in series: 6 nA at tt and 38 nA at fast, 70 C with the pin at 0.3 VDD"),
     "pin_p": (PFET, "VDD", "W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42", "pin input, off at 0.7 VDD"),
 }
 
@@ -83,7 +83,7 @@ def netlist():
     net.add(f".subckt bias_mirror {PORTS}")
     net.add()
 
-    net.add("* control inverters")
+    net.add("* pin inputs")
     net.add("* EN and RANGE are CMOS inputs that may sit at 0.3 and 0.7 VDD, so each drives one inverter")
     net.add("* with a long NMOS stack, which keeps its crowbar current small, and nothing else.")
     net.device("PENIN", "ENB", "EN", "VDD", "pin_p")
