@@ -152,7 +152,7 @@ The rows that are not met are listed with their reasons in `signoff/pending`, wh
 prints. `signoff run` on signoff/aon_vco.toml took about 13 minutes on 8 cores (`-j 7`), most
 of it the model bench (about four minutes a corner), and the two block configurations about one
 minute each. `.ci/run` on a clean clone with an empty HOME, with the layouts, the unit tests and all
-three configurations, took 14.3 minutes. Every verdict is SIGNOFF OPEN or PASS: nothing is signed off until every row is met.
+three configurations, took 14.4 minutes on 8 cores (2026-12-26). Every verdict is SIGNOFF OPEN or PASS: nothing is signed off until every row is met.
 
 ## Sign-off
 
