@@ -328,16 +328,10 @@ def test_ring_record_needs_files_and_columns(tmp_path):
 
 # CMOS pin levels
 
-def gated(frequency, start, stop, end, step=None):
-    """A 50% clock that runs from start to stop and is low elsewhere, up to end."""
-    time, value = square(frequency, 0.5, end, step=step, delay=start)
-    return time, np.where(time < stop, value, 0.0)
-
-
 def write_pins(folder, cmos_hi=10e6, cmos_lo=1e6, idle=False):
     for band, rail, cmos, enable in (("hi", 10e6, cmos_hi, 0.2e-6), ("lo", 1e6, cmos_lo, 2e-6)):
         for drive, rate in (("rail", rail), ("cmos", cmos)):
-            time, value = gated(rate, enable + 0.1 / rail, 1.0, 30 / rail, step=1 / rail / 200)
+            time, value = square(rate, 0.5, 30 / rail, step=1 / rail / 200, delay=enable + 0.1 / rail)
             if idle and drive == "cmos" and band == "lo":
                 value = np.where(time < enable, square(rate, 0.5, 30 / rail, step=1 / rail / 200)[1], value)
             save(folder, f"pins_{drive}_{band}.txt", {"time": time, "v(clk)": value})

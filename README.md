@@ -134,7 +134,7 @@ gives 2.968 µA. Its deck puts the drawn delay cell's extracted wiring on the ri
 capacitors; without them the schematic cell ran 14% faster than the drawn one and the row read
 3.09 µA.
 
-With the pins at the CMOS levels the ring's figures moved at the bottom of the span only: the
+With the pin input inverters in place the figures moved at the bottom of the span only: the
 tt, 27 °C figure of tune_hi_min went from 5.01 to 5.59 MHz and that of tune_lo_min from 0.489 to
 0.576 MHz, while every top and centre figure stayed within 0.2%. The low hold of the tuning
 bench is sensitive to how the enable reaches the blocks (design notes, Pin inputs).
