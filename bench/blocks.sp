@@ -29,7 +29,8 @@ RRANGE range_source range 1k
 VCTRL vctrl 0 {control}
 VBENCH bench 0 {vdd}
 IREF bench iref 100n
-RIREF bench iref 1g
+* 1 TOhm of source resistance keeps the pin within 2 pA of 100 nA
+RIREF bench iref 1t
 XDUT vdd_bias vdd_ring vdd_rest vdd_buf 0 iref vctrl en range clk aon_vco_by_block
 CLOAD clk 0 20f
 

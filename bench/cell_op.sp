@@ -13,7 +13,8 @@ VCTRL vctrl_source 0 0.6
 RCTRL vctrl_source vctrl 10k
 VBENCH bench 0 {vdd}
 IREF bench iref 100n
-RIREF bench iref 1g
+* 1 TOhm of source resistance keeps the pin within 2 pA of 100 nA
+RIREF bench iref 1t
 XDUT vdd 0 iref vctrl en range clk aon_vco
 CLOAD clk 0 20f
 ITEST 0 xdut.bp dc 0 ac 0

@@ -18,7 +18,8 @@ RCTRL vctrl_source vctrl 10k
 * reference current from its own supply, so it is not part of I(VDD)
 VBENCH bench 0 {supply}
 IREF bench iref 100n
-RIREF bench iref 1g
+* 1 TOhm of source resistance keeps the pin within 2 pA of 100 nA
+RIREF bench iref 1t
 
 XDUT vdd 0 iref vctrl en range clk aon_vco
 CLOAD clk 0 20f

@@ -26,7 +26,8 @@ BCTRL vctrl_source 0 v = {fixed_control} >= 0 ? {fixed_control} : v(stair)
 RCTRL vctrl_source vctrl 10k
 VBENCH bench 0 {supply}
 IREF bench iref_source 100n
-RIREF bench iref_source 1g
+* 1 TOhm of source resistance keeps the pin within 2 pA of 100 nA
+RIREF bench iref_source 1t
 VPIN iref_source iref 0
 
 XBIAS vdd_core 0 iref vctrl en range ng nc ra rb sa sb bs eni enb bias_mirror

@@ -8,7 +8,8 @@ VCORE vdd_core 0 {vdd}
 VCTRL vctrl 0 0.6
 VBENCH bench 0 {vdd}
 IREF bench iref 100n
-RIREF bench iref 1g
+* 1 TOhm of source resistance keeps the pin within 2 pA of 100 nA
+RIREF bench iref 1t
 VEN en_source 0 pwl(0 0 1u 0 1.001u {vdd})
 REN en_source en 1k
 RRANGE vdd range 1k

@@ -217,3 +217,9 @@ extracted and the restorers and buffer on their schematics, unless a row names a
      - Open, with the divide-by-two: the synchroniser stops the divider at CLK's next fall, and
        RUN holds the ring until CLK has fallen (0.23 to 0.98 ns after it, buffer alone).
      - startup_hi, startup_lo; a row on the last high time goes in with the synchroniser
+   * - T1
+     - fast, 70 C, 1.62 V, VCTRL 1.0 V: the tops of the ranges fall to 12.07 and 1.246 MHz.
+     - moderate
+     - Open. The pair's body effect and the swing's growth with UT; three attempts in the design
+       notes.
+     - tune_hi_max, tune_lo_max (pending)

@@ -42,21 +42,26 @@ def spec_folder(tmp_path, count=20):
 
 def test_reads_known_values():
     values = plots.load_values(RESULTS / "values.csv", LIMITS)
-    assert len(values) == 10
+    assert len(values) == 11
     found = {(value["row"], value["where"]): value for value in values}
-    assert found[("tune_lo_max", "slow temp=70")]["value"] == pytest.approx(1.2601)
-    assert found[("tune_lo_max", "slow temp=70")]["temp_c"] == 70
+    assert found[("tune_lo_max", "slow temp=70 vdd=1.62")]["value"] == pytest.approx(1.2601)
+    assert found[("tune_lo_max", "slow temp=70 vdd=1.62")]["temp_c"] == 70
+    assert found[("tune_lo_max", "slow temp=70 vdd=1.62")]["vdd_v"] == pytest.approx(1.62)
+    assert found[("tune_lo_max", "slow temp=70 vdd=1.98")]["vdd_v"] == pytest.approx(1.98)
     assert found[("current_hi", "tt")]["value"] == pytest.approx(2.7512)
     assert found[("current_hi", "tt")]["temp_c"] == 27
+    assert found[("current_hi", "tt")]["vdd_v"] == pytest.approx(1.8)
     assert found[("duty_lo", "fast")]["corner"] == "fast"
 
 
 def test_table_puts_worst_first():
     table = plots.results_table(plots.load_values(RESULTS / "values.csv", LIMITS), LIMITS)
     rows = [line for line in table.splitlines() if line.startswith("| tune_lo_max")]
-    assert [row.split("|")[2].strip() for row in rows] == ["slow", "fast", "tt"]
+    assert [row.split("|")[2].strip() for row in rows] == ["slow", "slow", "fast", "tt"]
+    assert [row.split("|")[4].strip() for row in rows] == ["1.62", "1.98", "1.98", "1.62"]
     duty = [line for line in table.splitlines() if line.startswith("| duty_lo")]
-    assert duty[0].split("|")[4].strip() == "53"
+    assert duty[0].split("|")[5].strip() == "53"
+    assert duty[0].split("|")[4].strip() == "1.98"
 
 
 def test_missing_values_file_fails(tmp_path):
@@ -69,6 +74,9 @@ def test_missing_values_file_fails(tmp_path):
     ("2.7512", "2.75x2", "not a number"),
     ("49.9", "nan", "not a finite number"),
     ("slow temp=70", "slow at 70", "is not 'corner'"),
+    ("slow temp=70 vdd=1.62", "slow temp=70 vdd=1.6x", "is not 'corner'"),
+    ("slow temp=70 vdd=1.62", "slow vdd=1.62 temp=70", "is not 'corner'"),
+    ("slow temp=70 vdd=1.98", "slow temp=70 vdd=1.62", "appears twice"),
     ("fast temp=27", "hot temp=27", "not in the limits"),
     ("current_hi,tt,2.7512,uA", "current_top,tt,2.7512,uA", "no spec entry"),
     ("2.7512,uA,", "2.7512,mA,", "unit 'mA'"),
@@ -220,7 +228,7 @@ def test_command_line_writes_figures_and_table(tmp_path, capsys):
     assert status == 0
     assert len(list(out.glob("datasheet_*.png"))) == 4
     printed = capsys.readouterr().out
-    assert "| tune_lo_max | slow | 70 | 1.2601 | MHz | at least 1.25 |" in printed
+    assert "| tune_lo_max | slow | 70 | 1.62 | 1.2601 | MHz | at least 1.25 |" in printed
     assert "duty_hi_mismatch: 6 of 20 draws give no clock" in printed
 
 

@@ -136,13 +136,13 @@ def known_card():
     # disabled current 1 nA a step on the high range, 2 nA on the low, so 5 and 10 nA at 0.6 V
     tables = {name: [{"f": base * 1.1 ** k, "i_core": current, "q_buf": 50e-15, "i_off": off * (k + 1)} for k in range(9)]
               for name, base, current, off in (("hi", 6e6, 1.5e-6, 1e-9), ("lo", 0.6e6, 0.2e-6, 2e-9))}
-    return model_bench.card_parameters(tables, 1.8, {"hi": (0.0, 0.0), "lo": (0.0, 0.0)}, (101.25e-9, 0.55, 0.04), 1e-9)
+    return model_bench.card_parameters(tables, 1.8, {"hi": (0.0, 0.0), "lo": (0.0, 0.0)}, (100e-9, 0.55, 0.04), 1e-9)
 
 
 @needs_tools
 def test_model_runs_at_its_table(tmp_path):
     # f at 0.6 V is the fifth point, 6 MHz * 1.1^4 and 0.6 MHz * 1.1^4, because the bench's pin
-    # current is the card's i_ref0 (100 nA and 1.25 nA through 1 Gohm at 0.55 V)
+    # current is the card's i_ref0 (100 nA; the source's 1 Tohm adds 1.25 pA at 0.55 V)
     (tmp_path / "aon_vco_card.spice").write_text(model_bench.model_card(known_card()))
     osdi = model_bench.compile_model(tmp_path)
     parts = [".control", f"pre_osdi {osdi}", ".endc", ".param vdd=1.8", ".temp 27", f".include {tmp_path / 'aon_vco_card.spice'}"]

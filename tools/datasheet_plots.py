@@ -27,7 +27,7 @@ RECORD_COLUMNS = {
     "current": ("corner", "temp_c", "range", "vctrl_v", "i_ua", "source"),
 }
 NUMERIC = {"temp_c", "vctrl_v", "vdd_v", "f_mhz", "i_ua"}
-WHERE = re.compile(r"^(?P<corner>\w+)(?: temp=(?P<temp>-?\d+(?:\.\d+)?))?$")
+WHERE = re.compile(r"^(?P<corner>\w+)(?: temp=(?P<temp>-?\d+(?:\.\d+)?))?(?: vdd=(?P<vdd>\d+(?:\.\d+)?))?$")
 PCT = re.compile(r"^pct = (?P<value>\S+)$")
 NOMINAL_VDD = 1.8
 
@@ -142,7 +142,7 @@ def load_values(path, limits):
         place = row["place"]
         match = WHERE.match(row["where"])
         if not match:
-            raise DataError(f"{place}: where '{row['where']}' is not 'corner' or 'corner temp=T'")
+            raise DataError(f"{place}: where '{row['where']}' is not 'corner', 'corner temp=T' or 'corner temp=T vdd=V'")
         corner = match["corner"]
         if corner not in limits["corners"]:
             raise DataError(f"{place}: corner '{corner}' is not in the limits")
@@ -154,7 +154,8 @@ def load_values(path, limits):
             raise DataError(f"{place}: {row['row']} at {row['where']} appears twice")
         seen.add(key)
         temp = number(match["temp"], place) if match["temp"] else float(limits["corners"][corner]["temp"])
-        values.append({"row": row["row"], "where": row["where"], "corner": corner, "temp_c": temp,
+        vdd = number(match["vdd"], place) if match["vdd"] else float(limits["corners"][corner]["vdd"])
+        values.append({"row": row["row"], "where": row["where"], "corner": corner, "temp_c": temp, "vdd_v": vdd,
                        "value": number(row["value"], place), "unit": row["unit"], "place": place})
     return values
 
@@ -424,14 +425,14 @@ def plot_duty(values, draws, limits, run, kind, out):
 # results table
 
 def results_table(values, limits):
-    lines = ["| Row | Corner | Temperature (°C) | Value | Unit | Limit | Margin |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Corner | Temperature (°C) | VDD (V) | Value | Unit | Limit | Margin |",
+             "|---|---|---|---|---|---|---|---|"]
     names = list(dict.fromkeys(value["row"] for value in values))
     for name in names:
         spec = limit(limits, name)
         entries = sorted(pick(values, name), key=lambda value: margin(spec, value["value"]))
         for value in entries:
-            lines.append(f"| {name} | {value['corner']} | {value['temp_c']:g} | {value['value']:.5g} | "
+            lines.append(f"| {name} | {value['corner']} | {value['temp_c']:g} | {value['vdd_v']:g} | {value['value']:.5g} | "
                          f"{value['unit']} | {limit_text(spec)} | {margin(spec, value['value']):.3g} |")
     return "\n".join(lines)
 

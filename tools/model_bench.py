@@ -237,7 +237,7 @@ def build_tables(folder, header, netlist, vdd):
         supply_rates[name] = rates
     write_tables(folder / "model_tables.csv", tables, supply_rates)
 
-    # the pin takes the bench's 100 nA and its 1 Gohm's share; the tables were made at the middle point
+    # the pin takes the bench's 100 nA and its source resistance's share; the tables were made at the middle point
     sweep = load(folder / "model_iref.txt", scale="i-sweep")
     for column in ("v(iref)", "i(vpin)"):
         if column not in sweep:

@@ -93,55 +93,58 @@ simulated: "extracted" is the delay cell and the bias block drawn and extracted 
 with the restorers, the buffer and the wiring between blocks on their schematics with estimated
 wire loads; "model" is the phase-domain model, made by the model bench from those block runs at
 the same corner. The corners are tt (1.8 V), slow (ss, 1.62 V, R and C high) and fast (ff,
-1.98 V, R and C low); rows with temperatures run each corner at 0, 27 and 70 °C, and the other
-rows run slow at 0 °C and fast at 70 °C.
+1.98 V, R and C low). The tuning rows run each corner at 0, 27 and 70 °C and at both ends of
+the supply, 1.62 and 1.98 V; the supply rows run each corner at 0 and 70 °C; the other rows run
+slow at 0 °C and fast at 70 °C.
 
 | row | kind | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| tune_lo_min | extracted | at most 0.8 MHz | 0.618, 0.576, 0.524 | 0.562, 0.535, 0.494 | 0.625, 0.579, 0.523 | met |
-| tune_lo_max | extracted | at least 1.25 MHz | 1.556, 1.454, 1.320 | 1.434, 1.355, 1.256 | 1.571, 1.456, 1.309 | met |
-| tune_hi_min | extracted | at most 8 MHz | 5.86, 5.59, 5.26 | 5.48, 5.25, 5.03 | 5.75, 5.58, 5.13 | met |
-| tune_hi_max | extracted | at least 12.5 MHz | 14.34, 13.85, 13.04 | 13.69, 13.34, 12.61 | 13.91, 13.45, 12.62 | met |
-| current_hi | extracted | at most 3 µA | 2.985 | | | met (tt only) |
+| tune_lo_min | extracted | at most 0.8 MHz | 0.622, 0.580, 0.526 | 0.575, 0.542, 0.504 | 0.621, 0.572, 0.516 | met |
+| tune_lo_max | extracted | at least 1.25 MHz | 1.514, 1.415, 1.285 | 1.422, 1.343, 1.245 | 1.489, 1.382, 1.246 | open |
+| tune_hi_min | extracted | at most 8 MHz | 5.88, 5.65, 5.31 | 5.57, 5.37, 4.99 | 5.72, 5.51, 5.07 | met |
+| tune_hi_max | extracted | at least 12.5 MHz | 14.04, 13.54, 12.71 | 13.57, 13.22, 12.48 | 13.41, 12.90, 12.07 | open |
+| current_hi | extracted | at most 3 µA | 2.936 | | | met (tt only) |
 | current_lo | extracted | at most 0.6 µA | 0.307 | | | met (tt only) |
 | current_lo_stretch | extracted | at most 0.3 µA | 0.307 | | | missed (stretch goal, gates nothing; 0.257 in the first cut) |
-| startup_hi | extracted | at most 20 periods of 100 ns | 1.09 | 1.69 | 0.36 | met |
-| startup_lo | extracted | at most 20 periods of 1 µs | 0.16 | 1.16 | 0.09 | met |
-| supply_hi | extracted | at most 5% | 2.11, 2.16 | 1.08, 1.03 | 2.43, 2.87 | met |
-| supply_lo | extracted | at most 5% | 2.31, 2.42 | 0.81, 1.14 | 3.33, 3.30 | met |
-| duty_hi | extracted | 45 to 55% | 49.63 | 49.78 | 49.65 | met |
-| duty_hi_mismatch | extracted | 45 to 55%, 20 samples | 9 samples without CLK, the others 22.3 to 72.4% | | | open |
-| duty_lo | extracted | 45 to 55% | 49.49 | 49.71 | 52.49 | met |
-| duty_lo_mismatch | extracted | 45 to 55%, 20 samples | 9 samples without CLK, the others 9.1 to 59.1% | | | open |
-| main_typical_hi | extracted | 8 to 12.5 MHz | 9.397 | | | met (tt only) |
-| main_typical_lo | extracted | 0.8 to 1.25 MHz | 0.994 | | | met (tt only) |
-| main_swing | extracted | at least 90% of VDD | 100.8 | 100.9 | 100.7 | met |
+| startup_hi | extracted | at most 20 periods of 100 ns | 1.11 | 1.71 | 0.36 | met |
+| startup_lo | extracted | at most 20 periods of 1 µs | 0.17 | 1.16 | 0.09 | met |
+| supply_hi | extracted | at most 5% | 1.88, 1.90 | 0.82, 0.71 | 2.22, 2.60 | met |
+| supply_lo | extracted | at most 5% | 2.06, 2.19 | 0.55, 0.88 | 3.07, 3.01 | met |
+| duty_hi | extracted | 45 to 55% | 49.61 | 49.76 | 49.66 | met |
+| duty_hi_mismatch | extracted | 45 to 55%, 20 samples | 9 samples without CLK, the others 22.4 to 73.1% | | | open |
+| duty_lo | extracted | 45 to 55% | 49.50 | 49.67 | 52.36 | met |
+| duty_lo_mismatch | extracted | 45 to 55%, 20 samples | 9 samples without CLK, the others 9.3 to 58.3% | | | open |
+| main_typical_hi | extracted | 8 to 12.5 MHz | 9.313 | | | met (tt only) |
+| main_typical_lo | extracted | 0.8 to 1.25 MHz | 0.985 | | | met (tt only) |
+| main_swing | extracted | at least 90% of VDD | 101.1 | 100.9 | 100.7 | met |
 | restorer_start | extracted | 1 = started | 1 | 1 | 1 | met |
-| model_agreement | model against extracted | at most 5% | 1.00 | 2.90 | 0.22 | met |
-| model_typical_hi | model | 8 to 12.5 MHz | 9.304 | | | met (tt only) |
-| model_typical_lo | model | 0.8 to 1.25 MHz | 0.994 | | | met (tt only) |
-| pins_cmos | extracted | at most 1% | 0.022 | 0.217 | 0.034 | met |
+| model_agreement | model against extracted | at most 5% | 0.90 | 2.63 | 0.20 | met |
+| model_typical_hi | model | 8 to 12.5 MHz | 9.229 | | | met (tt only) |
+| model_typical_lo | model | 0.8 to 1.25 MHz | 0.986 | | | met (tt only) |
+| pins_cmos | extracted | at most 1% | 0.024 | 0.213 | 0.043 | met |
 | pins_cmos_disabled | extracted | 0 edges | 0 | 0 | 0 | met |
 
-Tuning figures are in MHz at 0, 27 and 70 °C; supply figures at 0 and 70 °C. model_typical_hi
-and model_typical_lo are rows of signoff/aon_vco.toml that hold the model's own centre
-frequency, the twins of main_typical_hi and main_typical_lo. The drawn blocks' own
+Tuning figures are in MHz at 0, 27 and 70 °C, each the worse of 1.62 and 1.98 V; supply
+figures are at 0 and 70 °C. model_typical_hi and model_typical_lo are rows of
+signoff/aon_vco.toml that hold the model's own centre frequency, the twins of main_typical_hi and main_typical_lo. The drawn blocks' own
 configurations: signoff/delay_cell.toml (tune_hi_max with the delay cell extracted among the
-other schematics) gives 12.60 MHz at worst (slow, 70 °C) and ends SIGNOFF PASS;
-signoff/bias_mirror.toml (current_hi with the bias block extracted among the other schematics)
-gives 2.968 µA. Its deck puts the drawn delay cell's extracted wiring on the ring's nets
-(bench/delay_cell_wiring.inc, with its source quoted), because the cell's schematic cannot hold
+other schematics) gives 12.06 MHz at worst (fast, 70 °C, 1.62 V) and ends SIGNOFF OPEN on that
+row; signoff/bias_mirror.toml (current_hi with the bias block extracted among the other
+schematics) gives 2.895 µA and ends SIGNOFF PASS. Its deck puts the drawn delay cell's
+extracted wiring on the ring's nets (bench/delay_cell_wiring.inc, with its source quoted), because the cell's schematic cannot hold
 capacitors; without them the schematic cell ran 14% faster than the drawn one and the row read
 3.09 µA.
 
-With the pin input inverters in place the figures moved at the bottom of the span only: the
-tt, 27 °C figure of tune_hi_min went from 5.01 to 5.59 MHz and that of tune_lo_min from 0.489 to
-0.576 MHz, while every top and centre figure stayed within 0.2%. The low hold of the tuning
-bench is sensitive to how the enable reaches the blocks (design notes, Pin inputs).
+The top of both ranges misses at 70 °C, by 3.4% on the high range at fast and 1.62 V (and
+by 0.3% there at 1.98 V) and by 0.4% on the low range at slow and 1.62 V. The ring runs 3%
+slower at 1.62 V than at 1.98 V there, because the input pair's source follows VDD while its
+bulk stays at VSS, and about 6% slower at 70 °C than at 27 °C at a fixed tail, while the
+reference and the tails do not rise with temperature (design notes, The top of the span at 70 C
+and 1.62 V).
 
 Three planted faults are caught: a sink stack one unit short in the bias block's generator
-(main_typical_hi falls to 7.72 MHz), a tail capacitor entered as a 4.3 µm square instead of
-3.3 µm in the delay cell (the model made from the drawn cell runs at 6.08 MHz, and
+(main_typical_hi falls to 7.65 MHz), a tail capacitor entered as a 4.3 µm square instead of
+3.3 µm in the delay cell (the model made from the drawn cell runs at 6.04 MHz, and
 model_typical_hi fails), and a via that shorts NG to NC in the delay cell's layout script (LVS).
 
 doc/datasheet.md gives the tuning curves, supply current, disabled current, start-up time, duty
@@ -149,10 +152,11 @@ cycle, frequency against VDD and a jitter estimate per corner and temperature, w
 curves at 0.01 V steps from `make records`.
 
 The rows that are not met are listed with their reasons in `signoff/pending`, which `make test`
-prints. `signoff run` on signoff/aon_vco.toml took about 13 minutes on 8 cores (`-j 7`), most
-of it the model bench (about four minutes a corner), and the two block configurations about one
-minute each. `.ci/run` on a clean clone with an empty HOME, with the layouts, the unit tests and all
-three configurations, took 14.4 minutes on 8 cores (2026-12-26). Every verdict is SIGNOFF OPEN or PASS: nothing is signed off until every row is met.
+prints. `signoff run` on signoff/aon_vco.toml took about 35 minutes on 8 cores (`-j 7`), of
+which 28 minutes are the benches and 6.5 minutes the two planted faults; signoff/delay_cell.toml
+took 3 minutes and signoff/bias_mirror.toml 1.5 minutes. The tuning rows run 36 tuning benches
+since they take both ends of the supply. `.ci/run` on a clean clone with an empty HOME, with
+the layouts, the unit tests and all three configurations, took 14.4 minutes on 8 cores (2026-12-26). Every verdict is SIGNOFF OPEN or PASS: nothing is signed off until every row is met.
 
 ## Sign-off
 
@@ -164,23 +168,29 @@ that failed is listed in `signoff/pending`, which `make test` prints at the end.
 
 ### Release check
 
-`signoff run --release` was run on every configuration on 2026-12-26, with the figures above.
+`signoff run --release` was not run on the figures above. The plain `signoff run` of each
+configuration (2026-12-26) ends as follows, and at a release every open row fails, unless the
+locked limits mark it out of reach, which only the owner of the lock does, after review.
 
-| configuration | verdict | what it still reports |
+| configuration | verdict of `signoff run` | open rows |
 |---|---|---|
-| signoff/delay_cell.toml | SIGNOFF PASS | nothing |
-| signoff/bias_mirror.toml | SIGNOFF PASS | nothing |
-| signoff/aon_vco.toml | SIGNOFF FAIL | duty_hi_mismatch and duty_lo_mismatch; the other 21 rows and both faults pass |
+| signoff/delay_cell.toml | SIGNOFF OPEN | tune_hi_max |
+| signoff/bias_mirror.toml | SIGNOFF PASS | none |
+| signoff/aon_vco.toml | SIGNOFF OPEN | tune_hi_max, tune_lo_max, duty_hi_mismatch and duty_lo_mismatch; the other 19 rows and both faults pass |
 
-In these runs the lock check had nothing to compare, because they ran in a work tree without
-shared/ beside it; `make test` in CI runs it. At a release an open row fails, unless the locked
-limits mark it out of reach, which only the owner of the lock does, after review. Both open rows
-have more than three recorded attempts:
+Every open row has at least three recorded attempts:
+
+- tune_hi_max and tune_lo_max. Best figure on the IP as it stands: 12.07 MHz (fast, 70 °C,
+  1.62 V) and 1.245 MHz (slow, 70 °C, 1.62 V). Three attempts, a faster ring with lower tails
+  and two tail currents that rise with temperature, are in the design notes (The top of the
+  span at 70 C and 1.62 V). The second drew 3.54 µA at tt, and the other two moved the duty
+  draws by more than a tenth, so none was kept. The notes also show that adding one unconnected
+  device to the bias block moves those 20-draw figures as much.
 
 - duty_hi_mismatch and duty_lo_mismatch. Best figure on the IP as it stands: 9 of 20 draws
-  without a CLK edge at one end of the span on each range, the others 22.3 to 72.4% and 9.1 to
-  59.1%. An earlier restorer lost only 1 of 20 draws (the others 31.1 to 72.1%) but stopped at
-  the fs and sf crossings, so it was not kept. Each CLK edge follows the fall of a different
+  without a CLK edge at one end of the span on each range, the others 22.4 to 73.1%
+  and 9.3 to 58.3%. An earlier restorer lost only 1 of 20 draws (the others 31.1 to 72.1%) but
+  stopped at the fs and sf crossings, so it was not kept. Each CLK edge follows the fall of a different
   level restorer, whose devices carry tens of nanoamperes, and the spread of ln I of those
   devices (0.15 to 1.17 over the sizes tried) decides both the edge times and, in some draws,
   whether a restorer completes its fall. Ten attempts on the restorer and five on the buffer
@@ -203,7 +213,7 @@ The project needs ngspice 45, Magic, Netgen, KLayout and OpenVAF, the sky130A ki
 | `make current` | the current of each block at the top of both ranges at tt, schematic (a design record) |
 | `make crossings` | restorer_start, main, tune_hi and tune_lo at the crossing corners that the sign-off corners leave out, schematic (a design record) |
 | `make noise` | an estimate of cycle jitter and phase noise at tt, slow and fast on both ranges, from .noise of one delay cell at its balanced point and the ring's transitions in the whole IP, schematic; writes doc/records/noise.csv (a design record) |
-| `make records` | runs the model bench at tt, slow and fast and at 0, 27 and 70 °C, and the model at every 0.01 V of VCTRL and of VDD; writes doc/records/ (tuning, current, disabled current, supply, agreement); 9 minutes on 8 cores |
+| `make records` | runs the model bench at tt, slow and fast and at 0, 27 and 70 °C, and the model at every 0.01 V of VCTRL and of VDD; writes doc/records/ (tuning, current, disabled current, supply, agreement); about 20 minutes on 8 cores |
 | `make datasheet` | draws the datasheet's figures into doc/ from doc/records/ and the last `signoff run` of signoff/aon_vco.toml, and writes its results table to build/datasheet_table.md |
 | `make test` | checks that the generated netlist matches its script, runs the unit tests of tools/, draws the layouts, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 

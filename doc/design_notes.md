@@ -4,6 +4,69 @@ Short records of what failed while designing, with cause and fix, and the operat
 the design review asked for. Every figure here is from a schematic simulation (ngspice 45 with
 the kit's continuous model set) unless it says otherwise, and names the run that made it.
 
+## The top of the span at 70 C and 1.62 V
+
+The tuning rows run every corner at both ends of the supply (1.62 and 1.98 V) and at 0, 27
+and 70 C. There the top of both ranges falls short at 70 C and 1.62 V, and the two rows stay
+open in signoff/pending. Every figure in this section is from the whole IP with the delay cell
+and the bias block extracted and the restorers and buffer on their schematics.
+
+| corner, 70 C | tune_hi top at 1.62 / 1.98 V (MHz) | tune_lo top at 1.62 / 1.98 V (MHz) |
+|---|---|---|
+| fast (ff, R and C low) | 12.07 / 12.46 | 1.246 / 1.292 |
+| slow (ss, R and C high) | 12.48 / 12.70 | 1.245 / 1.267 |
+| tt | 12.71 / 13.06 | 1.285 / 1.324 |
+
+(`signoff run signoff/aon_vco.toml`, 2026-12-26.) The limits are 12.5 and 1.25 MHz.
+
+**The bench reference was 1% high.** The benches fed IREF from 100 nA in parallel with 1 GOhm
+from the bench supply, which put (VDD - V(IREF)) / 1 GOhm more into the pin, about 1.1 nA at
+1.62 V. Every frequency read about 1% high and every supply figure about 0.3 points high. The
+source resistance is now 1 TOhm, so the pin gets 100 nA within 2 pA. current_hi at tt then
+reads 2.936 uA (`signoff sim signoff/aon_vco.toml current --corner tt`).
+
+**Cause.** At fast and 70 C, VCTRL 1.0 V, the whole IP runs at 12.02 MHz at 1.62 V and
+12.41 MHz at 1.98 V, 3.1% apart, while NG stays at 0.544 V and the tail of cell B moves only
+0.56% (566.8 against 570.0 nA), and BP swings 1.4% more at the low supply (scratch whole-IP
+deck, edges 50 to 80 after EN). The rest is the input pair's body effect. TAIL follows VDD
+(0.54 V at 1.62 V, 0.85 V at 1.98 V) while the pair's bulk sits at VSS, so the pair's slope
+factor and gate capacitance grow at the low supply. With the pair's bulk tied to TAIL in the
+same deck the two supplies came within 0.6% (12.61 and 12.69 MHz), the tail's own share. That
+is not a fix as it stands: with the pair in an isolated p-well (an estimated 4.4 fF of p-well to
+deep n-well on TAIL and the MIM at W 3.0) the swing grew to 0.39 V at tt and 0.48 V at slow,
+and the top fell to 12.14 MHz at tt and 10.41 MHz at slow, so CT would have to be chosen again.
+Even with no supply dependence the fast corner would read about 12.3 MHz at 70 C, because the
+frequency also falls about 6% from 27 to 70 C at a fixed tail (the swing grows with UT, and
+IREF does not). The rows need about 4% more at 70 C, and current_hi at tt leaves 2%.
+
+**Attempts.** Each was built, redrawn where a drawn block changed (DRC and LVS clean), and
+measured. None is in the repository.
+
+| attempt | change | tuning | current_hi, tt | duty under mismatch, tt (20 draws) |
+|---|---|---|---|---|
+| 1 | pair units lvt W 1 L 0.5 (the cascode's size, so the ring runs about 17% faster at a given tail); converter sink units L 0.9 (tails 7% lower) | tune_hi top 13.42 MHz at worst (fast, 70 C, 1.62 V; fast and slow run) | 2.886 uA | hi: 10 without CLK, others 19.0 to 83.2%; lo: 9 without, 6.1 to 68.1% |
+| 2 | three lvt W 3 L 14.5 in series under three sink units in the converter diode, reference stack 5: the lvt share of the stack conducts relatively more when hot, so every tail rises with temperature | tails +6.6% at fast, 70 C over the landed design and within 0.2% of tt at 27 C at every corner (bias block alone, schematic) | 3.54 uA | hi: 9 without CLK, 12.5 to 96.8%; lo: 9 without, 15.4 to 95.4% |
+| 3 | the same idea in the input diode: an lvt W 2 L 8 under the IREF self-cascode, its 43% gain at 27 C taken back with a converter stack of 6 (was 4), a buffer leg of 7 in series (was 5) and sink units at L 1.35; bias block 3045 um2 | tails +5.3% at fast, 70 C over the landed design, within 0.5% of tt at 27 C (bias block alone) | 2.919 uA | hi: 10 without CLK, 24.1 to 90.0%; lo: 14 without, 23.6 to 71.5% |
+
+Attempt 2 put 130 um2 of gate on NG, which only the converter diode charges, so the bias
+settled for microseconds after EN. At VCTRL 0.6 V the frequency read 11.6, 9.95, 9.07 and 8.67
+MHz in windows starting 1.4, 2.4, 3.8 and 6.3 us after EN, against about 9.3 MHz in every window before
+(scratch whole-IP deck), and main_typical_hi and current_hi, which are measured 1.4 us after
+EN, read 11.13 MHz and 3.54 uA. With narrow lvt devices (W 0.42 or 1) the same stack moved
+the tail by 2 to 7% between the process corners at 27 C. Attempt 3 keeps the gate area on the
+IREF node, which the reference itself drives. Its reference stack carries 43% more, so VREF
+rose and the middle of the tuning curve fell: main_typical_hi read 8.36 MHz against 9.31.
+
+Every attempt also moved the duty figures by more than a tenth (the draws without CLK, or the
+spread of the others), which the change had to avoid. Those 20-draw figures move by more than
+that with no electrical change at all. One unconnected lvt device (every terminal on VSS) added
+to the bias block gave 14 and 17 draws without CLK against 9 and 9 (`signoff sim
+signoff/aon_vco.toml duty_hi duty_lo --corner tt` on a scratch copy). We think the draws follow
+the order of the devices in the extracted netlist, so any change to the device list redraws
+the restorers, and 20 draws of a yield near one half do not separate two designs. We kept the rule and did not land attempt 3, which met its aims in the bias block
+alone. Its whole-IP tuning rows were not run. A next attempt should start from it, move VREF
+back, and compare the duty rows over more draws.
+
 ## Pin inputs
 
 EN and RANGE now each drive one input inverter in the bias block, and every block takes the
@@ -24,8 +87,8 @@ before the bias lines have settled from their operating point, but this was not 
 Every such figure is inside the row (at most 8 MHz).
 The model's agreement at VCTRL 0.6 V moved the same way: 2.90% at slow, 0 C against 1.27%
 before (model bench in the sign-off run and `make records`, 2026-12-26), where the whole IP
-now runs at 7.93 MHz and the model made from the staircase holds at 7.70 MHz. It stays inside
-the row's 5%.
+ran at 7.93 MHz and the model made from the staircase held at 7.70 MHz. It stays inside the
+row's 5% (2.63% once the bench reference delivered 100 nA).
 
 ## The drawn cell's wiring where its schematic is simulated
 
@@ -606,12 +669,12 @@ corner on one thread.
 | fast | 9.793 / 9.815 | 1.0259 / 1.0222 | 0.36 |
 
 `make records` runs the same bench at 0, 27 and 70 °C at each corner, and every case stays under
-1.3% (doc/records/agreement.csv). The largest error is at slow on the high range, where the
-model reads 1.3% low. The whole IP there is measured 1.4 us after EN and the table 1 us after a
+2.7% (doc/records/agreement.csv). The largest error is at slow, 0 °C on the high range, where the
+model reads 2.6% low. The whole IP there is measured 1.4 us after EN and the table 1 us after a
 0.1 V step, and the bias lines are still settling at both.
 
-**The first model ran 1.25% fast.** The benches feed IREF from a 100 nA source with 1 Gohm across
-it, so the pin takes 101.25 nA at its 0.55 V, and the model scaled its frequency by the pin
+**The first model ran 1.25% fast.** The benches then fed IREF from a 100 nA source with 1 Gohm
+across it, so the pin took 101.25 nA at its 0.55 V, and the model scaled its frequency by the pin
 current over 100 nA. Fix: the table deck reads the pin current through a 0 V source, and that
 current is the card's i_ref0. The error at tt fell from 1.63% to 0.37% (`signoff sim ... model
 --corner tt`, before and after).
