@@ -168,8 +168,8 @@ def clock(folder, name):
 
 def bench_tune(folder, settle, hold, top, stop, vdd):
     """Frequencies of the two holds, VCTRL low over [settle, hold] and high over [top, stop].
-    The ends are steady-state figures: the restorers take about 15 periods to settle after a
-    step, and the frequency overshoots by up to 5% meanwhile. A gap longer than 1.5 of the
+    Each window starts late in its hold, because the frequency runs high after EN and after a
+    step while the bias lines and the restorers settle. A gap longer than 1.5 of the
     slower hold's period anywhere from settle to stop voids the run."""
     wave = clock(folder, "tune.txt")
     time, value = wave["time"], wave["v(clk)"]

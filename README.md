@@ -20,8 +20,11 @@ once. Two level restorers, each a self-biased differential amplifier on a limit 
 the tail current, bring the ring swing to full rail, and a buffer of two sense inputs, pulse
 stages and a set-reset latch of cross-coupled devices drives CLK. EN only opens the restorer and
 buffer legs and releases the preset of the ring, so the bias stays settled while the clock is
-off. EN and RANGE are CMOS inputs: each drives one input inverter in the bias block, and every
-block takes the enable and the range from there, so the pins work at 0.7 and 0.3 VDD.
+off. After EN rises the clock runs several times faster than its settled frequency for its
+first periods, until the bias lines recover from the switches' charge, so a counter that times
+from EN sees too many edges at first. EN and RANGE are CMOS inputs: each drives one input
+inverter in the bias block, and every block takes the enable and the range from there, so the
+pins work at 0.7 and 0.3 VDD.
 
 ```
              RANGE  EN
@@ -188,12 +191,12 @@ Every open row has at least three recorded attempts:
   device to the bias block moves those 20-draw figures as much.
 
 - duty_hi_mismatch and duty_lo_mismatch. Best figure on the IP as it stands: 9 of 20 draws
-  without a CLK edge at one end of the span on each range, the others 22.4 to 73.1%
-  and 9.3 to 58.3%. An earlier restorer lost only 1 of 20 draws (the others 31.1 to 72.1%) but
-  stopped at the fs and sf crossings, so it was not kept. Each CLK edge follows the fall of a different
-  level restorer, whose devices carry tens of nanoamperes, and the spread of ln I of those
-  devices (0.15 to 1.17 over the sizes tried) decides both the edge times and, in some draws,
-  whether a restorer completes its fall. Ten attempts on the restorer and five on the buffer
+  without a CLK edge at one end of the span or at both on each range, the others 22.4 to
+  73.1% and 9.3 to 58.3%. An earlier restorer lost only 1 of 20 draws (the others 31.1 to
+  72.1%) but stopped at the fs and sf crossings, so it was not kept. Each CLK edge follows the
+  fall of a different level restorer, whose devices carry tens of nanoamperes, and the spread
+  of ln I of those devices (0.15 to 1.17 over the sizes tried) decides both the edge times and,
+  in some draws, whether a restorer completes its fall. Ten attempts on the restorer and five on the buffer
   are in the design notes (Under mismatch the restorers, not the ring, lose CLK). A
   divide-by-two revision, whose duty does not depend on the restorers, was built and measured
   with four more restorer attempts; it drew 4.0 µA at the top of the high range and was not

@@ -84,7 +84,7 @@ and the design notes record three attempts (The top of the span at 70 C and 1.62
 mismatch the level restorers, not the ring, lose the clock, and the design notes record those
 attempts too (Under mismatch the restorers, not the ring, lose CLK). Until the mismatch rows are
 met, a user should expect a duty cycle anywhere between about 9 and 73% on a given die, and some
-dice without a clock at one end of the span.
+dice without a clock at all.
 
 ## Tuning
 
@@ -166,7 +166,10 @@ The 100 nA into IREF comes from the user's reference and is not counted in any c
 Time to the first of the sustained full-swing CLK edges after EN rises with VCTRL at either end
 of the span, and after VDD rises with EN high. The sign-off rows take the worst of the three
 cases (1.71 periods of 100 ns and 1.16 periods of 1 us at slow). The cases below are the same
-measurement (tools/clockmeas.py) on the sign-off run's waveforms.
+measurement (tools/clockmeas.py) on the sign-off run's waveforms. In the VDD rising case, VDD
+and EN rise together over 1 µs while the reference is already flowing. A faster supply ramp with
+the reference rising together with VDD fails the start-up row at the slow corner, because the
+clock runs slow while the bias settles.
 
 | corner | range | EN rising, VCTRL 0.2 V | EN rising, VCTRL 1.0 V | VDD rising |
 |---|---|---|---|---|
@@ -177,9 +180,11 @@ measurement (tools/clockmeas.py) on the sign-off run's waveforms.
 | slow | low | 0.30 µs | 0.18 µs | 1.16 µs |
 | fast | low | 0.078 µs | 0.058 µs | 0.089 µs |
 
-Because the bias keeps running while EN is low, enabling the clock takes well under a period on
-the high range. After power-up the bias lines settle with the supply first, which takes 1.2 µs at
-slow on the low range.
+Because the bias keeps running while EN is low, the first CLK edge comes well under a period
+after EN on the high range. After EN rises the clock runs several times faster than its settled
+frequency for its first periods, until the bias lines recover from the switches' charge, so a
+counter that times from EN sees too many edges at first. After power-up the bias lines settle
+with the supply first, which takes 1.2 µs at slow on the low range.
 
 ## Duty cycle
 
@@ -188,7 +193,7 @@ slow on the low range.
 At the corners the duty cycle at VDD/2 is 49.6 to 49.8% on the high range and 49.5 to 52.4% on the
 low range, the end of the span farther from 50% (sign-off run, extracted). The 20 fixed-seed
 mismatch draws at tt spread much wider, and 9 draws on each range give
-no CLK edge at one end of the span (the specification summary above).
+no CLK edge at one end of the span or at both (the specification summary above).
 
 ## Frequency against supply
 
@@ -226,8 +231,9 @@ Phase noise follows from the cycle jitter for white noise only. All of it is sch
 | fast | low | 1.222 | 3790 | -65.8 dBc/Hz at 10 kHz | 0.38 kHz |
 
 The estimate leaves out the noise of the bias block, the tail sinks, the restorers, the buffer
-and the reference. The tail and bias noise modulates the frequency and is likely to dominate close
-to the carrier, so the figures are optimistic there. doc/records/noise.csv holds every term.
+and the reference. The bias lines' noise moves every tail at once and is larger than the cells'
+own at the offsets quoted, so the table's phase-noise and jitter figures are lower bounds and the
+IP's are worse. doc/records/noise.csv holds every term.
 
 ## Behavioural model
 
