@@ -159,7 +159,9 @@ prints. `signoff run` on signoff/aon_vco.toml took about 35 minutes on 8 cores (
 which 28 minutes are the benches and 6.5 minutes the two planted faults; signoff/delay_cell.toml
 took 3 minutes and signoff/bias_mirror.toml 1.5 minutes. The tuning rows run 36 tuning benches
 since they take both ends of the supply. `.ci/run` on a clean clone with an empty HOME, with
-the layouts, the unit tests and all three configurations, took 14.4 minutes on 8 cores (2026-12-26). Every verdict is SIGNOFF OPEN or PASS: nothing is signed off until every row is met.
+the layouts, the unit tests and all three configurations, took 44 minutes on 8 cores
+(2026-12-26), over the 30 minutes that CI aims at. Every verdict is SIGNOFF OPEN or PASS:
+nothing is signed off until every row is met.
 
 ## Sign-off
 
