@@ -8,8 +8,9 @@ the kit's continuous model set) unless it says otherwise, and names the run that
 
 The tuning rows run every corner at both ends of the supply (1.62 and 1.98 V) and at 0, 27
 and 70 C. There the top of both ranges falls short at 70 C and 1.62 V, and the two rows stay
-open in signoff/pending. Every figure in this section is from the whole IP with the delay cell
-and the bias block extracted and the restorers and buffer on their schematics.
+open in signoff/pending. Figures in this section are from the whole IP with the delay cell and
+the bias block extracted and the restorers and buffer on their schematics, unless they name the
+bias block alone.
 
 | corner, 70 C | tune_hi top at 1.62 / 1.98 V (MHz) | tune_lo top at 1.62 / 1.98 V (MHz) |
 |---|---|---|
