@@ -218,8 +218,8 @@ extracted and the restorers and buffer on their schematics, unless a row names a
        RUN holds the ring until CLK has fallen (0.23 to 0.98 ns after it, buffer alone).
      - startup_hi, startup_lo; a row on the last high time goes in with the synchroniser
    * - T1
-     - fast, 70 C, 1.62 V, VCTRL 1.0 V: the tops of the ranges fall to 12.07 and 1.246 MHz.
+     - fast, 70 C, 1.62 V: the range tops fall to 12.07 and 1.246 MHz.
      - moderate
-     - Open. The pair's body effect and the swing's growth with UT; three attempts in the design
-       notes.
+     - Open: body effect, swing growing with UT. Attempt 4 (design notes) meets both rows but
+       loses restorer_start or pins_cmos.
      - tune_hi_max, tune_lo_max (pending)

@@ -80,7 +80,7 @@ them), from the sign-off run on the extracted netlists. The model rows judge the
 | pins_cmos_disabled | no CLK edge with EN at 0.3 VDD | none | every corner | met |
 
 Four rows are not met. The top of both ranges falls short at 70 °C and 1.62 V (Tuning, below),
-and the design notes record three attempts (The top of the span at 70 C and 1.62 V). Under
+and the design notes record four attempts (The top of the span at 70 C and 1.62 V). Under
 mismatch the level restorers, not the ring, lose the clock, and the design notes record those
 attempts too (Under mismatch the restorers, not the ring, lose CLK). Until the mismatch rows are
 met, a user should expect a duty cycle anywhere between about 9 and 73% on a given die, and some

@@ -41,13 +41,14 @@ frequency also falls about 6% from 27 to 70 C at a fixed tail (the swing grows w
 IREF does not). The rows need about 4% more at 70 C, and current_hi at tt leaves 2%.
 
 **Attempts.** Each was built, redrawn where a drawn block changed (DRC and LVS clean), and
-measured. None is in the repository.
+measured. None is in the repository; attempt 4 has its own paragraphs below the table.
 
 | attempt | change | tuning | current_hi, tt | duty under mismatch, tt (20 draws) |
 |---|---|---|---|---|
 | 1 | pair units lvt W 1 L 0.5 (the cascode's size, so the ring runs about 17% faster at a given tail); converter sink units L 0.9 (tails 7% lower) | tune_hi top 13.42 MHz at worst (fast, 70 C, 1.62 V; fast and slow run) | 2.886 uA | hi: 10 without CLK, others 19.0 to 83.2%; lo: 9 without, 6.1 to 68.1% |
 | 2 | three lvt W 3 L 14.5 in series under three sink units in the converter diode, reference stack 5: the lvt share of the stack conducts relatively more when hot, so every tail rises with temperature | tails +6.6% at fast, 70 C over the landed design and within 0.2% of tt at 27 C at every corner (bias block alone, schematic) | 3.54 uA | hi: 9 without CLK, 12.5 to 96.8%; lo: 9 without, 15.4 to 95.4% |
 | 3 | the same idea in the input diode: an lvt W 2 L 8 under the IREF self-cascode, its 43% gain at 27 C taken back with a converter stack of 6 (was 4), a buffer leg of 7 in series (was 5) and sink units at L 1.35; bias block 3045 um2 | tails +5.3% at fast, 70 C over the landed design, within 0.5% of tt at 27 C (bias block alone) | 2.919 uA | hi: 10 without CLK, 24.1 to 90.0%; lo: 14 without, 23.6 to 71.5% |
+| 4 | attempt 3 with VREF moved back (VREF diode of two lvt units, was three), sink units at L 1.33, and a layout rule for the rail-to-rail nets; bias block 4001 um2 | every tuning row met: tune_hi_max 12.58 MHz (fast, 70 C, 1.62 V), tune_lo_max 1.260 MHz (slow, 70 C, 1.62 V); restorer_start missed at slow, and without the layout rule pins_cmos | 2.936 uA | hi: 6 without CLK; lo: 7 without (sign-off run) |
 
 Attempt 2 put 130 um2 of gate on NG, which only the converter diode charges, so the bias
 settled for microseconds after EN. At VCTRL 0.6 V the frequency read 11.6, 9.95, 9.07 and 8.67
@@ -65,8 +66,80 @@ to the bias block gave 14 and 17 draws without CLK against 9 and 9 (`signoff sim
 signoff/aon_vco.toml duty_hi duty_lo --corner tt` on a scratch copy). We think the draws follow
 the order of the devices in the extracted netlist, so any change to the device list redraws
 the restorers, and 20 draws of a yield near one half do not separate two designs. We kept the rule and did not land attempt 3, which met its aims in the bias block
-alone. Its whole-IP tuning rows were not run. A next attempt should start from it, move VREF
-back, and compare the duty rows over more draws.
+alone, and started attempt 4 from it.
+
+**Attempt 4: the tuning rows met, another row lost.** The warm device is attempt 3's lvt
+W 2 L 8 under the input diode. It drops 11, 13 and 16 mV at 0, 27 and 70 C (tt, bias block
+alone, operating point), so every copy of the input line carries 1.36, 1.41 and 1.48 times
+IREF. The gain at 27 C is taken back by a converter stack of six, a buffer leg of seven in
+series and sink units at L 1.33. The VREF diode of two lvt units puts VREF within 0.5 mV of the
+landed design (596.5 against 596.1 mV at tt), where three left it 16 mV high and cost attempt 3
+its centre frequency. The top tail at VCTRL 1.0 V reads 559.0 nA at tt and 27 C (559.7 landed),
++5.2% at fast and 70 C and +4.1% at slow and 70 C, and 3 to 4% less at 0 C, where the top has
+room (bias block alone, 1.62 V). Drawn under the layout rule below, in `signoff run
+signoff/aon_vco.toml` (2026-12-26) every
+tuning row held at every corner and both supply ends, with tune_hi_max 12.58 MHz and
+tune_lo_max 1.260 MHz at worst. current_hi read 2.936 uA, main_typical_hi 9.245 MHz and
+model_agreement 1.75% at worst, and startup_hi 7.89 periods at slow (1.71 landed), all inside
+their rows. signoff/delay_cell.toml met its tune_hi_max at 12.59 MHz. The planted fault
+sink_stack_short could not run: its patch no longer applied to the changed generator.
+
+**The redrawn block kicked the bias lines at EN.** The larger input row split in two, and the
+generator put ENI's metal4 column beside pmos_gate's. ENI coupled 4.5 fF into pmos_gate, where
+the landed block has 0.8 fF, and at EN the mirror gate rose 136 mV. At VCTRL 0.2 V the clock
+ran at 4.1 MHz 1.5 us after EN against 5.1 MHz settled (scratch whole-IP deck, tt, drawn
+blocks). In the landed block ENB's coupling wins on pmos_gate, ENI couples 8.6 fF into NC and
+2.9 fF into NG, and the clock runs 20% high in the same window (6.2 against 5.15 MHz). A rule
+in the generator fixed it: the rail-to-rail nets (EN, ENB, ENI, RANGE and the two range lines)
+take the track levels furthest from the devices, two levels above the others, so that the bias
+lines' many gate risers do not cross them, and their columns keep two free slots from any other
+signal's. ENI then coupled 1.5 fF into NC and 1.5 fF into pmos_gate, and the clock read
+5.19 MHz 1.5 us after EN against 5.14 MHz settled at VCTRL 0.2 V, and 13.70 against 13.68 MHz
+at 1.0 V (same deck).
+
+**Under the rule, restorer_start missed at slow.** CKP did not fall below 10% of VDD within
+three ring periods of EN. In the landed design CKP's low level at slow is 0.21 V (13% of
+1.62 V) once the restorer has settled, the same as in attempt 4. It reaches 0.10 V only in the
+first 200 ns after EN, while the kick holds NG and NC high and the restorers' legs carry more
+(scratch runs of bench/restorer_start.sp at slow, last microsecond and first periods). So the
+landed design meets the row through the EN kick of its drawn bias block. The landed circuit
+drawn under the rule misses it too (started = 0), and attempt 4 drawn without the rule meets
+it (started = 1; `signoff sim signoff/aon_vco.toml restorer_start --corner slow` on scratch
+copies). In a scratch run the restorer's DRAINN stayed below 1.05 V through the low half
+period in attempt 4, so the pull-up's gate sat at least 0.57 V below VDD and the pull-up still conducted.
+A kick device of its own (an nfet W 1 L 1 from ENI onto NG) did not bring the row back.
+
+**Without the rule, pins_cmos missed.** Attempt 4 drawn by the landed generator met
+restorer_start and every tuning row in `signoff run signoff/aon_vco.toml` (2026-12-26), with 7
+and 10 of 20 duty draws without CLK, but pins_cmos read 1.21 to 2.54% against at most 1% at
+every corner (2.54% at slow). There the clock runs about three times its settled frequency for
+the first 0.25 us after EN at VCTRL 0.2 V, falls 20% below it 1.5 to 2.5 us after EN
+(3.96 MHz at tt, 27 C, 1.98 V) and is still rising at the end of the hold, so the frequency in
+the row's window depends on how the EN edge couples in. The EN pin itself couples 1.8 fF into
+pmos_gate in that block, against 0.9 fF in the landed one.
+
+**Duty over more draws.** Because the draws follow the device list, the duty rows were also
+compared over 60 draws at tt (`signoff sim signoff/aon_vco.toml duty_hi duty_lo --corner tt
+--samples 60`; for the landed design its first 20 draws repeat the sign-off run's):
+
+| design | duty_hi: draws without CLK, the others (within 45 to 55%) | duty_lo |
+|---|---|---|
+| landed | 23, 16.4 to 85.5% (15) | 26, 9.3 to 96.4% (12) |
+| landed circuit drawn under the rule | 24, 7.6 to 89.5% (9) | 27, 14.5 to 91.9% (10) |
+| attempt 4, drawn under the rule | 27, 5.9 to 85.8% (7) | 29, 9.5 to 91.7% (9) |
+
+The counts without CLK lie within the sampling error of 60 draws (about 4 either way). The
+rule alone took most of the draws within 45 to 55%: the landed design's draws are measured
+while the kick still lifts the restorers' legs. The landed design with four unconnected spare
+units in its bias block gave 6 and 9 of 20 without CLK, against 9 and 9, with no electrical
+change. The sign-off run of attempt 4 under the rule gave 6 and 7 of 20; its extracted block
+listed two devices more than the one of the 60-draw run, which was not looked into, so their
+draws differ.
+
+Attempt 4 was not kept: with the layout rule restorer_start fails at slow, and without it
+pins_cmos fails, and both rows hold in the landed design. The restorer's low level at slow has
+to be mended first; after that attempt 4 with the layout rule should meet every row. Its
+scripts are not in the repository.
 
 ## Pin inputs
 
@@ -83,8 +156,9 @@ The rows pins_cmos and pins_cmos_disabled hold it on the whole IP.
 13.85 MHz (`signoff sim signoff/aon_vco.toml tune_hi --corner tt`, drawn blocks). A scratch
 variant that took low_range from a third inverter read 3.70 MHz, and one that took ENB from an
 inverter of ENI read 5.46 MHz, top unchanged in both. So the figure at the bottom of the span
-depends on how the enable and range logic come up, not only on VCTRL; we think the hold starts
-before the bias lines have settled from their operating point, but this was not looked into.
+depends on how the enable and range logic come up, not only on VCTRL. The cause is the EN edge's
+coupling into NG, NC and the mirror gate in the drawn bias block, which moves the frequency for
+microseconds after EN (The top of the span at 70 C and 1.62 V, attempt 4).
 Every such figure is inside the row (at most 8 MHz).
 The model's agreement at VCTRL 0.6 V moved the same way: 2.90% at slow, 0 C against 1.27%
 before (model bench in the sign-off run and `make records`, 2026-12-26), where the whole IP
